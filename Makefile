@@ -2,17 +2,30 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sp power startup loop eye dc
 PDK_ROOT ?= /opt/pdk
+BLOCKS := bias_gm input_stage gain_stage output_driver
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test reduce-test signoff crossings sweeps prbs clean
+.PHONY: all test reduce-test signoff layout picture bias crossings sweeps prbs clean
 
-all:
+all: layout
 	rm -rf build/signoff/ardband_amp.sim.*
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/ardband_amp.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	tclsh scripts/results_table.tcl build/signoff/ardband_amp.sim.*/spec/values.csv
 
-test: reduce-test signoff
+test: reduce-test layout signoff
+
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/ardband_amp.gds
+
+# each script runs in build/layout and writes its own gds there
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+build/layout/ardband_amp.gds: layout/ardband_amp.tcl $(BLOCKS:%=build/layout/%.gds)
 
 reduce-test:
 	tclsh tests/all.tcl
@@ -23,10 +36,35 @@ signoff:
 	done
 
 # design runs at the specification's corner crossings, outside CI
+CROSSINGS := ss_hot_res_low ff_hot_res_low ss_cold_res_low ff_cold_res_high
+
 crossings:
-	for corner in ss_hot_res_low ff_hot_res_low ff_cold_res_high; do \
-	  $(SIGNOFF) sim crossings/ardband_amp.toml sp --corner $$corner --samples 0 || exit 1; \
+	for corner in $(CROSSINGS); do \
+	  for bench in sp startup loop; do \
+	    $(SIGNOFF) sim crossings/ardband_amp.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$corner.$$bench || exit 1; \
+	  done; \
 	done
+	for corner in ss_cold ff_hot_res_low; do \
+	  for ramp in 10m 1u; do \
+	    $(SIGNOFF) sim crossings/ardband_amp.toml startup --corner $$corner --samples 0 --at ramp=$$ramp \
+	      --out build/crossings/$$corner.ramp_$$ramp || exit 1; \
+	    $(SIGNOFF) sim crossings/ardband_amp.toml startup --corner $${corner}_injector --samples 0 --schematic \
+	      --at ramp=$$ramp --out build/crossings/$$corner.ramp_$$ramp.schematic || exit 1; \
+	  done; \
+	done
+
+# bias currents over 16 mismatch samples, outside CI
+bias:
+	for corner in tt ss_cold ff_cold; do \
+	  $(SIGNOFF) sim crossings/ardband_amp.toml bias --corner $$corner --samples 16 --schematic \
+	    --out build/bias/$$corner || exit 1; \
+	done
+
+# layout picture for the README, outside CI
+PYTHON_EXE ?= python3
+picture: build/layout/ardband_amp.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/layout.png 800
 
 sweeps:
 	mkdir -p build/sweeps

@@ -20,8 +20,10 @@ set wr_singlescale
 set wr_vecnames
 save port2_p port2_n
 
-* three patterns; the first one flushes the coupling network's start
-tran 10u 400.1524u 400u
+* three patterns, the first one flushes the coupling network's start
+* A 1 us step limit on the ramp is given explicitly, because the default
+* limit, a fiftieth of the saved window, holds the 400 us ramp to 3 ns steps.
+tran 10u 400.1524u 400u 1u
 let vout = v(port2_p) - v(port2_n)
 wrdata eye.txt vout
 .endc

@@ -1,13 +1,15 @@
-ardband-amp bias start-up on a slow supply ramp
-.param vdd=1.8 range_lo=0
+ardband-amp bias start-up on a supply ramp
+.param vdd=1.8 range_lo=0 ramp=100u injector=0
+.csparam ramp={ramp}
+.csparam injector={injector}
 .include spice/ardband_amp.spice
 .include benches/ports.spice
 
 * gear keeps the pA start-up currents from ringing
 .option method=gear
 
-* 100 us ramp from zero, read 300 us after it
-vsupply vdd 0 pwl(0 0 100u {vdd})
+* ramp from zero, read 300 us after it
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vrange range_lo 0 {range_lo*vdd}
 xdut vdd 0 in_p in_n out_p out_n range_lo ardband_amp
 vemf1_p emf1_p 0 0
@@ -17,16 +19,29 @@ vemf2_n emf2_n 0 0
 
 .control
 set num_threads=1
-save i(vsupply) @m.xdut.xbias.xstart1.msky130_fd_pr__nfet_01v8[id]
-tran 1u 405u
+save i(vsupply) xdut.xbias.start xdut.xbias.gate_n
 
-meas tran idd_end avg i(vsupply) from=400u to=405u
+* The injector's own current needs the schematic's device names, so it is
+* read only when injector=1 is given with --schematic.
+if injector > 0
+  save @m.xdut.xbias.xstart1.msky130_fd_pr__nfet_01v8[id]
+end
+let stop = ramp + 305e-6
+let read = ramp + 300e-6
+tran 1u $&stop
+
+meas tran idd_end avg i(vsupply) from=$&read to=$&stop
 let idd_ma = -idd_end * 1e3
 echo "idd_ma = $&idd_ma"
 
 * the start-up injector must be off once the bias is up
-meas tran start_end avg @m.xdut.xbias.xstart1.msky130_fd_pr__nfet_01v8[id] from=400u to=405u
-let startup_branch_na = start_end * 1e9
-echo "startup_branch_na = $&startup_branch_na"
+meas tran start_end avg v(xdut.xbias.start) from=$&read to=$&stop
+let start_mv = start_end * 1e3
+echo "start_mv = $&start_mv"
+if injector > 0
+  meas tran injector_end avg @m.xdut.xbias.xstart1.msky130_fd_pr__nfet_01v8[id] from=$&read to=$&stop
+  let injector_na = injector_end * 1e9
+  echo "injector_na = $&injector_na"
+end
 .endc
 .end

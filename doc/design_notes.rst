@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes record how the first transistor-level cut of ardband-amp was sized, its operating point at the typical corner, and every design failure met on the way, with its cause and fix. Every figure names the run that made it. All figures are from schematics with junction areas and estimated wire loads. Nothing here is extracted from a layout yet.
+These notes record how ardband-amp was sized and drawn, its operating point, the runs that set each choice, and every design failure met, with its cause and fix. Every figure names the run that made it and says whether it comes from the schematic or from the extracted layout. ``signoff run`` simulates the four leaves as capacitance-extracted layouts. ``--schematic`` runs use the schematics with junction areas and no wire loads.
 
 Device sweeps
 -------------
@@ -44,91 +44,221 @@ The kit's res_high_po model has one head term of 345.8 ohm um/(w + 0.156 um), no
 Operating point at tt
 ---------------------
 
-tt, 1.8 V, 27 C. Currents, levels and small-signal values are from the dc operating point of the whole amplifier (``show`` of every MOSFET).
+tt, 1.8 V, 27 C. The small-signal values are from the dc operating point of the first cut's schematics (``show`` of every MOSFET). The bias change since then moved the tail currents by under 1 % (``make bias``), and the levels are from the ``dc`` bench on the extracted leaves.
 
-==========================  ===============  ===============  ================  ==============
+==========================  ===============  ===============  ================  ================
 quantity                    input_stage      gain_stage       output_driver     bias_gm
-==========================  ===============  ===============  ================  ==============
-signal device               540/0.18, nf 54  130/0.15, nf 14  170/0.15, nf 10   core 10 and 40/0.5
+==========================  ===============  ===============  ================  ================
+signal device               540/0.18, nf 60  130/0.15, nf 14  170/0.15, nf 10   core 40/2, 160/2
 current a side              3.27 mA          1.94 mA          5.23 mA           50 uA a branch
-tail or sink                6.54 mA          3.89 mA          5.23 mA a side    0.30 mA in all
+tail or sink                6.54 mA          3.89 mA          5.23 mA a side    0.40 mA in all
 gm                          54 mS            24 mS            49 mS, gmb 4 mS
 ro                          660 ohm          710 ohm          320 ohm
 load                        RL 250 ohm       RD 145 ohm       Rbt 30 ohm
 bleed                       1.29 mA a side   none
 IR drop                     0.50 V on RL     0.28 V on RD
-drain level                 d1 1.30 V        d2 1.52 V        source 0.62 V     vbn 0.75 V
-tail or sink Vds            0.47 V           0.48 V           0.62 V
+drain level                 d1 1.30 V        d2 1.52 V        source 0.61 V     vbn 0.75 V
+tail or sink Vds            0.47 V           0.47 V           0.61 V
 Vdsat of tail or sink       0.13 V           0.13 V           0.13 V
-==========================  ===============  ===============  ================  ==============
+==========================  ===============  ===============  ================  ================
 
-Node capacitances are the imaginary part of each node's half-circuit admittance at 300 MHz, from a differential ac current injected at the node with the bench's source and load in place (tt). They include the Miller part and the estimated wire loads.
-
-===========  ==================  ==================
-node         capacitance (pF)    resistance (ohm)
-===========  ==================  ==================
-in           0.20                24 (50 ohm source in parallel)
-d1           0.63                62
-d2           0.29                121
-out          0.22                24 (50 ohm load in parallel)
-===========  ==================  ==================
-
-The input capacitance is well below the plan's 0.9 pF, because the pair runs at gm/Id 16.5 and its gate sees the low impedance of the matched input. S11 is limited by the match at low frequency and reads -26.5 dB at tt.
-
-Power at tt is 38.2 mW (``power`` bench): 6.5 mA in the input stage, 3.9 mA in the gain stage, 10.5 mA in the followers and 0.3 mA in the bias.
-
-Headroom at the crossings
--------------------------
-
-``signoff sim crossings/ardband_amp.toml dc --corner CORNER --samples 0``, levels at the end of a 420 us transient.
-
-================================  ==========  ====  ==========  ====  ====
-corner                            input tail  d1    gain tail   d2    sink
-================================  ==========  ====  ==========  ====  ====
-tt, 1.8 V, 27 C                   0.47        1.30  0.47        1.52  0.62
-ss_hot (res high), 1.7 V, 105 C   0.36        1.15  0.34        1.38  0.48
-ss, res low, 1.7 V, 105 C         0.30        1.12  0.27        1.36  0.41
-ff, res low, 1.7 V, 105 C         0.35        1.14  0.38        1.36  0.51
-ff, res high, 1.9 V, -20 C        0.61        1.45  0.66        1.65  0.82
-================================  ==========  ====  ==========  ====  ====
-
-The RL drop grows from 0.50 V at tt to 0.58 V at ss, res low, 1.7 V, 105 C, and every tail and sink keeps at least 0.27 V. The range switch keeps 1.36 V of source-gate voltage there. The same crossings in the ``sp`` bench (``make crossings``) read S21 of 15.97 and 7.27 dB (ss, res low), 15.21 and 6.37 dB (ff, res low, 1.7 V, 105 C) and 18.36 and 8.67 dB (ff, res high), high and low range, with S11 at most -21 dB and the bandwidth at least 2.0 GHz.
-
-Temperature at tt
------------------
-
-``signoff sim signoff/ardband_amp.toml sp --corner tt --samples 0 --at temp=-20,27,60,105``.
-
-=============  =================  =================  =========  ========
-temperature    S21 high (dB)      S21 low (dB)       BW high    NF (dB)
-=============  =================  =================  =========  ========
--20 C          16.77              7.35               2.22 GHz   4.12
-27 C           16.47              7.10               2.18 GHz   4.67
-60 C           16.39              7.05               2.15 GHz   5.03
-105 C          16.42              7.10               2.10 GHz   5.50
-=============  =================  =================  =========  ========
-
-The high-range gain moves 0.36 dB over temperature, because each gm tracks 1/R of the bias resistor. The bias core's own tracking is in the bias section below.
-
-Mismatch
---------
-
-``signoff run signoff/ardband_amp.toml`` runs 16 fixed-seed mismatch samples at tt. The high-range S21 lies from 15.56 to 16.99 dB (16.47 dB without mismatch), and the output offset at the pins has a standard deviation of 5.1 mV. Which devices set the S21 spread was not analysed yet.
+Power at tt is 38.7 mW (``power`` bench, extracted leaves).
 
 Bias
 ----
 
-``bias_gm`` is a beta multiplier with K = 4 and 50 uA a branch. Its core NMOS run at L = 0.5 um and 5 uA/um, the density of the ``vbn`` diode that every tail and sink mirrors. Rb is one res_high_po of w = 1.41 um and l = 5.15 um (1.47 kohm), 85 % body. The PMOS mirror is L = 0.5 um because at L = 1 um its Vsg of 1.26 V left too little room for the K side at ss, 1.7 V, -20 C. A latch starts the core on the supply ramp. Two MIM plates set its state at power-up, it injects into ``gate_n`` until the core carries current, and then every start-up device is off. The ``startup`` bench prints the injector current at the end of the run: 2.3e-25 A at tt.
+``bias_gm`` is a beta multiplier with K = 4 and 50 uA a branch. Its core NMOS (40/2 and 160/2 um) run in moderate inversion, at the inversion level of the signal pairs, so that each gm tracks 1/Rb over temperature as well as over the resistor corners. Rb is one res_high_po of 2.85 x 10.5 um (1.43 kohm, 72 mV at 50 uA). The PMOS mirror (120/3 um) feeds the ``vbn`` diode (40/0.5 um at 200 uA, the density of every tail and sink) through a 480/3 um copy, and an NMOS copy feeds the ``vbp`` diode. A latch starts the core on the supply ramp. Two MIM plates set its state at power-up, it injects into ``gate_n`` until the core carries current, and then every start-up device is off.
 
-In a block bench with stand-in mirror loads (4000 um of nfet on ``vbn``, 300 um of pfet on ``vbp``), a design run that is not part of the project and not repeated by CI, the ``vbn`` diode carries 100.1 uA at tt, 100.9 at ss_hot, 72.6 at ss_cold and 108.3 at ff_cold, and a test nfet (270/0.18 um at 3.2 mA) has gm times a 250 ohm res_high_po of 11.25, 11.26, 11.18 and 11.32 at the same corners. Over -20 to 105 C at tt that product holds within 0.2 % while the current moves from -13 % to +21 %. The ss_cold current is 27.5 % low, which is the constant-gm law (current as 1/(mu R^2)) at the high resistor corner.
+The bias core's threshold mismatch moves every gm of the amplifier together, so its spread sets most of the gain's spread over mismatch. ``make bias`` runs ``benches/bias.spice`` (the bias block and one copy of the input stage's tail at its resting drain level) over 16 fixed-seed mismatch samples on the schematic.
+
+=====================================  ================================  ================================
+run at ss_cold, 16 samples             first cut                         present design
+=====================================  ================================  ================================
+core                                   10/0.5 and 40/0.5 um, K = 4       40/2 and 160/2 um, K = 4
+PMOS mirror                            40/0.5 um                         120/3 um
+vbn diode                              20/0.5 um at 100 uA               40/0.5 um at 200 uA
+vbn diode current                      64.9 to 78.0 uA, sigma 5.5 %      144.4 to 151.2 uA, sigma 1.3 %
+input stage tail                       sigma 6.4 %                       sigma 2.1 %
+=====================================  ================================  ================================
+
+The first-cut figures are from the same bench on the landed first cut. Which devices set the spread was found with design runs on a parameterised copy of the core, which are not part of the project. A single device's Vgs over 30 samples at tt gave 4.4 mV um for the nfet and 5.9 mV um for the pfet (sigma times the square root of the gate area). With the core NMOS and Rb enlarged and the PMOS mirror at 40/1 um, the spread stayed near 3 %. Enlarging the PMOS mirror to 160/4 um took it to 1.3 %. The PMOS mirror is therefore the main source, then the core pair, then the ``vbn`` diode against the tails. The present design gives the PMOS mirror 360 um2 of gate a device, the core pair 80 and 320 um2, and the diode 20 um2.
+
+The ``bias`` bench also gives the mean currents. The ``vbn`` diode carries 202 uA at tt, 148 uA at ss_cold and 220 uA at ff_cold. The ss_cold current is low because gm follows 1/Rb and Rb is at its high corner.
+
+Range resistor and the mismatch rows
+------------------------------------
+
+After the bias change, the low range was centred in its 5.5 to 9 dB window by the range resistor's segment length (``sp`` at ss_cold and ff_cold, 16 samples, ``--at range_lo=1``). Each side of the switch has four 5.73 um segments in parallel, now 1.09 um long (34 ohm a side), against 1.57 um in the first cut.
+
+=============================  ===========================  ===========================
+``signoff run``, extracted     ss_cold, low range (dB)      ff_cold, low range (dB)
+=============================  ===========================  ===========================
+nominal                        6.69                         8.18
+16 samples                     6.48 to 6.96                 7.98 to 8.43
+margin to the window           0.98                         0.57
+=============================  ===========================  ===========================
+
+At tt in the high range the 16 samples lie from 16.37 to 16.78 dB (0.41 dB), against 15.56 to 16.99 dB (1.43 dB) in the first cut. The output offset has a standard deviation of 6.8 mV over the same samples.
+
+Temperature at tt
+-----------------
+
+``signoff sim signoff/ardband_amp.toml sp --corner tt --samples 0 --at temp=-20,27,60,105``, extracted leaves.
+
+=============  =================  =================  =========  ========
+temperature    S21 high (dB)      S21 low (dB)       BW high    NF (dB)
+=============  =================  =================  =========  ========
+-20 C          16.91              6.84               1.82 GHz   4.07
+27 C           16.55              6.52               1.79 GHz   4.62
+60 C           16.45              6.45               1.77 GHz   4.99
+105 C          16.45              6.46               1.72 GHz   5.46
+=============  =================  =================  =========  ========
+
+Headroom and the crossings
+--------------------------
+
+``make crossings`` runs ``sp``, ``startup`` and ``loop`` at each crossing that the specification's ranges allow, on the extracted leaves, and ``startup`` with a 10 ms and a 1 us supply ramp at ss_cold and at ff, res low, 1.7 V, 105 C. The levels are from the ``dc`` bench at the same corners (``signoff sim crossings/ardband_amp.toml dc --corner CORNER``), read at the end of a 420 us transient.
+
+================================  ==========  ====  ==========  ====  ====
+corner                            input tail  d1    gain tail   d2    sink
+================================  ==========  ====  ==========  ====  ====
+tt, 1.8 V, 27 C                   0.47        1.30  0.47        1.52  0.61
+ss_hot (res high), 1.7 V, 105 C   0.35        1.15  0.33        1.38  0.47
+ss, res low, 1.7 V, 105 C         0.29        1.11  0.26        1.35  0.40
+ff, res low, 1.7 V, 105 C         0.35        1.14  0.37        1.35  0.50
+ss, res low, 1.7 V, -20 C         0.36        1.22  0.34        1.44  0.47
+ff, res high, 1.9 V, -20 C        0.62        1.46  0.67        1.66  0.82
+================================  ==========  ====  ==========  ====  ====
+
+=============================  ==========  ==========  ========  ========  =========  ========  ==========
+crossing                       S21 high    S21 low     BW high   BW low    S11 worst  NF        PM (deg)
+=============================  ==========  ==========  ========  ========  =========  ========  ==========
+ss, res low, 1.7 V, 105 C      16.14 dB    6.95 dB     1.98 GHz  2.68 GHz  -22.2 dB   5.52 dB   74.7
+ff, res low, 1.7 V, 105 C      15.47 dB    6.07 dB     2.03 GHz  2.68 GHz  -22.1 dB   5.44 dB   76.7
+ss, res low, 1.7 V, -20 C      16.19 dB    7.05 dB     2.10 GHz  2.85 GHz  -19.7 dB   4.17 dB   74.6
+ff, res high, 1.9 V, -20 C     18.19 dB    7.71 dB     1.63 GHz  2.23 GHz  -19.3 dB   3.95 dB   76.6
+=============================  ==========  ==========  ========  ========  =========  ========  ==========
+
+Every row holds at every crossing. The supply current after start-up reads 30.7, 29.6, 23.7 and 16.3 mA at the four crossings, in the order of the table. It is highest with the resistors at their low corner, because the bias current follows 1/Rb.
+
+=============================  ============  ================  =================  ====================
+start-up run                   ramp          supply current    start node         injector current
+=============================  ============  ================  =================  ====================
+ss_cold                        10 ms         16.3 mA           1e-5 mV            8e-29 A
+ss_cold                        1 us          16.3 mA           1e-5 mV            8e-29 A
+ff, res low, 1.7 V, 105 C      10 ms         29.6 mA           2e-5 mV            6e-20 A
+ff, res low, 1.7 V, 105 C      1 us          29.6 mA           2e-5 mV            6e-20 A
+=============================  ============  ================  =================  ====================
+
+The supply current and the start node are read on the extracted bias. The injector's own current needs the schematic's device names, so it comes from the same runs with ``--schematic`` at the crossing configuration's ``*_injector`` corners, which set ``injector=1``. The latch releases on both ramps at both corners.
+
+Layout
+------
+
+Each block is one Magic Tcl script in ``layout/`` that places the kit's generated devices with the schematic's sizes and draws every wire by coordinates. ``make layout`` builds ``build/layout/*.gds`` in batch Magic, and ``layout/ardband_amp.tcl`` reads the four block layouts and wires them.
+
+The floorplan follows the signal from left to right. The inputs enter at the left edge, the input stage, gain stage and output driver sit in one row, and the outputs leave at the right edge. The bias block sits below the row with its MIM decoupling at its right, and ``vbn`` and ``vbp`` run up to each stage in a 10 um channel on met2 with met3 drops. ``range_lo`` leaves at the right edge below the outputs. The top is 316 x 184 um (58,144 um2, ``signoff run signoff/ardband_amp_layout.toml``).
+
+==============  ================  ==============================================================
+block           size (um)         arrangement
+==============  ================  ==============================================================
+input_stage     68.5 x 94.5       pair as two rows of 32 two-finger units, ABBA in one row and
+                                  reversed in the other, one dummy at each row end. Tail in one
+                                  row with dummy ends. Bleeds in one n-well row with dummies.
+                                  RL and Rf of both sides in one row, D RLp RFp RLn RFn RFn RLn
+                                  RFp RLp D.
+gain_stage      86.94 x 81.24     pair as 28 fingers in two-finger units, A B B A repeated,
+                                  dummy ends. Tail in one row, two dummy fingers at each end.
+                                  RD and the range resistor in one mirror-symmetric row with
+                                  5.73 um dummies. Switch and range_lo inverter in their own
+                                  n-tap rings.
+output_driver   90 x 61           sinks as one 104-finger row, drains alternating ABBA, two
+                                  dummy fingers at each end. Followers side by side with
+                                  dummies. Rbt in one row, D P N N P P N N P D.
+bias_gm         276.3 x 70        PMOS mirror in three rows of 30 fingers, every device centred
+                                  on the array. Core NMOS in one common-centroid row with n1 and
+                                  nk interleaved, vbn diode at the row end after one dummy. Rb
+                                  between two dummies. Four 30 x 30 um MIMs.
+==============  ================  ==============================================================
+
+The ``vbn`` mirror spans the blocks. Its diode sits in the bias block's core row and each tail or sink in its own block's row, 40 to 230 um away, so only their random mismatch is simulated and a gradient across the die is not. Every dummy has all its terminals on its rail, so LVS drops it. Each nfet group has a p-tap ring and each pfet group an n-tap ring. Every port is labelled on metal in each block's top cell and in the top.
+
+The pair's gates are contacted at both ends of every finger. The MOSFET generator contacts only one end when L is under 0.26 um, so the input stage adds a poly bar with three contacts at each finger end. The pair was redrawn as 60 fingers of 9 um (540 um as before) so that an exact common centroid exists. The gate resistance worked out from the drawing is about 5.0 ohm on the in_p side, at the limit of 5 ohm, and a little less on the in_n side.
+
+=====================================================  ===============
+part, in_p side                                        resistance
+=====================================================  ===============
+distributed gate, 48 ohm/sq x 9 um / (12 x 0.18 um),   3.33 ohm
+over 60 fingers
+contacts, three at each finger end                     0.42 ohm
+poly from contact to gate edge                         0.42 ohm
+li, mcon and via1                                      0.05 ohm
+four 1.6 um met2 gate buses, each fed from one end     0.43 ohm
+via2 and the 1.2 um met3 trunk                         0.33 ohm
+total                                                  4.98 ohm
+=====================================================  ===============
+
+The extraction holds no resistance, so the noise cost was run by adding 4.8 ohm in series with each gate of a scratch copy of the schematic (``sp`` at ss_hot, ``--schematic``). NF at 500 MHz rises from 5.76 to 5.97 dB there, and from 4.64 to 4.87 dB at tt. With one end contacted, about 16 ohm a side, the cost would be about three times larger.
+
+The pair's drain column keeps its contact only under its own met1 strap, about a third of the finger, to take the drain strips off the source strips beside them. The drain current then runs up to 6 um along the diffusion, which drops about 90 mV at the far end of a finger. The gate and drain rest at the same level, so the pair keeps about a threshold of saturation margin. The extraction holds no diffusion resistance, so this drop is an estimate and no simulation shows it.
+
+Supply straps. The kit's tech LEF allows 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4 (average, Tj 90 C), and 0.29 mA per via1 and 0.48 mA per via2 and via3. Each block's rails carry only its own current, and are sized for twice that current at ff_cold (input stage 4 um of met1 and met2, gain stage 4 um, output driver 6 um). In the top the whole 28 mA leaves through a 10 um met4 vss strap over the row's vss rails and enters through an 8 um met4 vdd strap above the row, with 8 um met3 drops and via arrays onto each block's rails. Each strap carries at least twice the current that the amplifier draws at ff_cold (23.9 mA).
+
+Extracted capacitance
+---------------------
+
+Wiring capacitance is the sum of the extracted capacitors on each node (``signoff extract``), in the block and in the whole top. The schematics carried estimated wire loads until each block was drawn.
+
+===========  =============  ==========================  ========================
+node         estimate (fF)  extracted, in blocks (fF)   extracted, top (fF)
+===========  =============  ==========================  ========================
+in           30             110 (in_p), 104 (in_n)      127 (in_p), 118 (in_n)
+d1           30             90 + 26                     119 (d1_p), 121 (d1_n)
+d2           20             60 + 16                     78 (d2_p), 81 (d2_n)
+out          20             19 (out_p), 16 (out_n)      23 (out_p), 20 (out_n)
+===========  =============  ==========================  ========================
+
+The input stage carries most of it. Its first drawing read 136 fF at in_p and 149 fF at d1, mostly coupling from the generator's full-height drain and source strips of the 540 um pair to the tail node, and in_p to in_n coupling under the gate buses. A second pass cut the pair's drain contact back, narrowed and spread the buses, and shortened the bleeds' drain metal, which took the high-range bandwidth at tt from 1.72 to 1.79 GHz. Removing the input stage's wiring capacitance altogether in a scratch copy gave only about 2.0 GHz, so the rest of the loss against the schematic's 2.28 GHz comes from the extraction of the other blocks.
+
+=======================  =============  ==============  ==============  ==============
+figure, high range       run            schematic       extracted       whole extracted
+                                                        leaves          amplifier
+=======================  =============  ==============  ==============  ==============
+S21 at 100 MHz           tt             16.55 dB        16.55 dB        16.55 dB
+-3 dB bandwidth          tt             2.28 GHz        1.79 GHz        1.78 GHz
+NF at 500 MHz            tt             4.64 dB         4.62 dB         4.62 dB
+S21 at 100 MHz           ss_hot         16.85 dB        16.89 dB        16.89 dB
+-3 dB bandwidth          ss_hot         1.87 GHz        1.48 GHz        1.47 GHz
+NF at 500 MHz            ss_hot         5.76 dB         5.72 dB         5.72 dB
+=======================  =============  ==============  ==============  ==============
+
+The runs are ``signoff sim signoff/ardband_amp.toml sp --corner tt,ss_hot`` with and without ``--schematic``, and ``signoff sim signoff/ardband_amp_layout.toml sp --corner tt,ss_hot`` for the whole extracted top. Every binding row still holds. The bandwidth stretch goal of 1.6 GHz in the high range is missed at ss_hot (1.48 GHz) and at ss_cold (1.57 GHz).
 
 Measurement
 -----------
 
-The eye reduction is blind to the bit pattern. It folds the waveform into one unit interval and splits the samples at their mean, so a bit that ISI pushes past the mean counts on the other side and reads as a small height, not as a closed eye. It fails as closed only for a stuck output or where the smaller side holds under a quarter of the bits. At the present ISI (the eye height lies within 0.3 dB of S21 at every corner) this does not change the figure. The time stamps must resolve a picosecond at 400 us. The tables that the sign-off tool's ngspice writes carry eleven significant digits, which is enough, and a repeated time stamp fails the read.
+The eye reduction knows the bit pattern. It samples the output once a bit at 64 phases, finds the latency by correlating the samples with the PRBS7 sequence that ``reduce/prbs7.tcl`` generates, and fails on an inverted output or on a best correlation under 0.5. The inner height is then the lowest one less the highest zero, each sample labelled by its own bit, at the best phase within half a UI of the latency. A wrong bit therefore closes the eye instead of reading as a small height. The ``eye`` bench prints the height, the latency (about 175 ps at tt) and the correlation with the pattern.
+
+The time stamps must resolve a picosecond at 400 us. The tables that the sign-off tool's ngspice writes carry eleven significant digits, which is enough, and a repeated time stamp fails the read.
 
 Design failures
 ---------------
+
+**Bias spread over mismatch.** The first cut's bias core (10/0.5 and 40/0.5 um NMOS, a 40/0.5 um PMOS mirror, a 20/0.5 um ``vbn`` diode) gave the ``vbn`` diode current a sigma of 5.5 % at ss_cold, and the low range's gain followed it one for one. Four of 16 samples at ff_cold read above 9 dB. The core, the mirror and the diode were enlarged as in the bias section, and the sigma is now 1.3 %.
+
+**Weak-inversion core.** The first resized core ran its NMOS at 1.25 uA/um and L = 0.5 um with K = 8, which gives a current proportional to absolute temperature. Its matching was good, but the pairs, which run in moderate inversion, lost gm at high temperature. The high range fell 0.95 dB from -20 to 105 C at tt, and at ff, res low, 1.7 V, 105 C the low range read 5.32 dB, under its 5.5 dB limit (``make crossings``). The core now runs at the pairs' inversion level (40/2 and 160/2 um, K = 4), the high range moves 0.46 dB over temperature at tt, and that crossing reads 6.07 dB.
+
+**Eye blind to the data.** The first eye reduction split each phase's samples at their mean, so an inverted output or a clock pattern read as an open eye. It now correlates with the known pattern, as the measurement section says. Its tests cover a known height and latency, a 1.5 UI late output, an inverted copy, a 1.25 GHz clock, wrong bits and a truncated table.
+
+**Eye bench run time.** On the extracted leaves the ``eye`` bench took 10 minutes a corner. ngspice limits the step to a fiftieth of the saved window when no limit is given, which held the 400 us ramp to 3 ns steps. The bench now gives a 1 us limit, which the PWL breakpoints and the truncation error override during the data, and runs in about 30 s with the same waveform (15.76 dB in both runs of a scratch copy).
+
+**Start-up probe after extraction.** The ``startup`` bench read the injector's current by its device name, which the extracted netlist does not keep. It now reads the injector's gate node, labelled ``start`` in the drawing, and reads the current only when ``injector=1`` is given on the schematic.
+
+**Start-up fault after drawing.** Once the bias block was simulated from its layout, a patch to its schematic alone no longer reached the simulation. The planted fault now makes the same slip in the schematic and in the drawing, so that LVS still matches and the ``startup`` row fails (0.04 to 0.07 mA at all four corners).
+
+**Layout slips met while drawing.** Every wire came out at twice its coordinates until ``snap internal`` was set after loading the cell, because ``box values`` takes lambda by default. Setting ``units microns`` before the generators ran made them draw devices a few nm in size. Magic does not count a subcell's met1 as a via's surround, which gave 520 via.5a errors in the input stage, so every via in the parent now has its own metal grown around it. A Tcl loop variable at global scope overwrote a row coordinate, which disconnected a pair row and shorted in_n to out_p in LVS. The first input-stage extraction read 221 fF at d1, because every bus crossed the full-height met1 strips of the other nets, and the strips were cut back to their own bus (149 fF). Wide-metal spacing (0.28 um beside rails wider than 3 um), MIM bottom-plate spacing (1.34 um to other met3), resistor-marker spacing (0.84 um) and diffusion-contact spacing where a new tap overlapped an old one (licon.2) each cost a pass of DRC.
+
+**Gate resistance after the capacitance pass.** The capacitance pass first narrowed the pair's gate buses to 1.2 um, which raised the gate resistance to about 5.15 ohm a side, over the 5 ohm limit. The buses were widened to 1.6 um by moving their inner edges (4.98 ohm, 6 fF more at each input). Widening the input trunks back to 2 um as well put their vias on the substrate ring and shorted in_p to vss in LVS, so the trunks stayed at 1.2 um.
 
 **Noise figure of the first input pair.** The first cut had a 270 um input pair at 3.2 mA (gm/Id 13.5) and Rf of 250 ohm. It read NF 6.0 dB at tt in a scratch ac and .noise run, over the 5 dB target. The input pair gave 57 % of the output noise, and its flicker noise was still about a quarter of its noise at 500 MHz. The pair was widened to 540 um at the same current (gm/Id 16.5), which lowers both parts. NF is now 4.67 dB at tt.
 

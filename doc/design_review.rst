@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who worked concrete cases through it by hand. A second reading of the plan and the specification added two cases. Each finding below is stated in the project's terms, with its severity, the fix, and the test or run that covers it now. Figures are on the schematic, from ``signoff run signoff/ardband_amp.toml`` unless another run is named.
+The plan was reviewed before any design work, by reviewers who worked concrete cases through it by hand. A second reading of the plan and the specification added two cases. Each finding below is stated in the project's terms, with its severity, the fix, and the test or run that covers it now. Figures in rows 1 to 14 are from the first cut's schematics, and those in rows 15 to 18 from the extracted leaves, each from ``signoff run signoff/ardband_amp.toml`` unless another run is named.
 
 First review
 ------------
@@ -98,3 +98,38 @@ Second review
      - serious if true
      - Did not hold. The RL drop grows from 0.50 to 0.58 V, every tail and sink keeps 0.27 V or more, and d2 stays at 1.36 V. The crossing is kept as a corner of the crossings configuration, with its supply and temperature.
      - ``make crossings`` (``sp`` in both ranges: 15.97 and 7.27 dB) and the ``dc`` bench at that crossing, recorded in the design notes.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was run from a clean clone and its netlists and data were read. Four repairs came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - 15
+     - The bias core's mismatch moves every gain together. At ss_cold in the low range the ``vbn`` diode current spans 64.9 to 78.0 uA over 16 samples (sigma 5.5 %), S21 follows it from 5.75 to 7.73 dB, and four samples at ff_cold read above 9 dB.
+     - blocker
+     - Core NMOS 40/2 and 160/2 um, PMOS mirror 120/3 um, ``vbn`` diode 40/0.5 um at 200 uA. The diode current's sigma is now 1.3 %. The range resistor was re-centred (1.09 um segments).
+     - Row s21_lo_mismatch (ss_cold 6.48 to 6.96 dB, ff_cold 7.98 to 8.43 dB, extracted leaves), s21_hi_mismatch, and ``make bias`` for the currents, recorded in the design notes.
+   * - 16
+     - The eye reduction splits each phase at its mean, so an inverted output or a 1.25 GHz clock reads as an open eye.
+     - serious
+     - The reduction correlates with the known PRBS7 bits, fails on reversed polarity or weak correlation, and takes the inner height from the ones and the zeros at the best phase.
+     - ``tests/eye.test``: known height and latency, 1.5 and 2.5 UI late, inverted copy, clock pattern, wrong bits, truncated and garbled tables. Rows function_tt and function.
+   * - 17
+     - ``make crossings`` runs only ``sp``, so start-up and loop stability at the crossings and on very slow or fast ramps are not shown.
+     - serious
+     - ``make crossings`` runs ``sp``, ``startup`` and ``loop`` at every crossing, and ``startup`` with 10 ms and 1 us ramps at ss_cold and at ff, res low, 1.7 V, 105 C. The run found the low range at 5.32 dB at ff, res low, 1.7 V, 105 C with a weak-inversion bias core, and the core was moved to moderate inversion (6.07 dB).
+     - ``make crossings``, recorded in the design notes, with the injector current from the ``*_injector`` corners of the crossings configuration.
+   * - 18
+     - A capacitance-only extraction cannot show the input pair's gate resistance. Fingers contacted at one end would put about 16 ohm in series with each 50 ohm source half and cost about 0.4 dB of NF at ss_hot.
+     - serious
+     - Every pair finger is contacted at both ends, with 60 fingers of 9 um. The drawing gives 4.8 ohm a side.
+     - Estimate and its NF cost (0.21 dB at ss_hot, from ``sp`` on a scratch copy with 4.8 ohm added) in the design notes.

@@ -8,21 +8,21 @@ xpair_n out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=130 l=0.15 nf=14 ad=18.85 
 * tail 3.9 mA, 38 times the bias diode
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=760 l=0.5 nf=38 ad=110.2 as=116 pd=771 ps=811.6
 
-* RD 145 ohm as 2 segments of 290
-xrd_p1 vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=1.29
-xrd_p2 vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=1.29
-xrd_n1 vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=1.29
-xrd_n2 vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=1.29
+* RD 145 ohm as 2 segments of 290, fixed-width names as Magic extracts them
+xrd_p1 vdd out_n vss sky130_fd_pr__res_high_po_2p85 l=1.29
+xrd_p2 vdd out_n vss sky130_fd_pr__res_high_po_2p85 l=1.29
+xrd_n1 vdd out_p vss sky130_fd_pr__res_high_po_2p85 l=1.29
+xrd_n2 vdd out_p vss sky130_fd_pr__res_high_po_2p85 l=1.29
 
-* range resistor, 40 ohm on each side of the switch
-xrsw_p1 out_p arm_p vss sky130_fd_pr__res_high_po w=5.73 l=1.57
-xrsw_p2 out_p arm_p vss sky130_fd_pr__res_high_po w=5.73 l=1.57
-xrsw_p3 out_p arm_p vss sky130_fd_pr__res_high_po w=5.73 l=1.57
-xrsw_p4 out_p arm_p vss sky130_fd_pr__res_high_po w=5.73 l=1.57
-xrsw_n1 out_n arm_n vss sky130_fd_pr__res_high_po w=5.73 l=1.57
-xrsw_n2 out_n arm_n vss sky130_fd_pr__res_high_po w=5.73 l=1.57
-xrsw_n3 out_n arm_n vss sky130_fd_pr__res_high_po w=5.73 l=1.57
-xrsw_n4 out_n arm_n vss sky130_fd_pr__res_high_po w=5.73 l=1.57
+* range resistor, 34 ohm on each side of the switch
+xrsw_p1 out_p arm_p vss sky130_fd_pr__res_high_po_5p73 l=1.09
+xrsw_p2 out_p arm_p vss sky130_fd_pr__res_high_po_5p73 l=1.09
+xrsw_p3 out_p arm_p vss sky130_fd_pr__res_high_po_5p73 l=1.09
+xrsw_p4 out_p arm_p vss sky130_fd_pr__res_high_po_5p73 l=1.09
+xrsw_n1 out_n arm_n vss sky130_fd_pr__res_high_po_5p73 l=1.09
+xrsw_n2 out_n arm_n vss sky130_fd_pr__res_high_po_5p73 l=1.09
+xrsw_n3 out_n arm_n vss sky130_fd_pr__res_high_po_5p73 l=1.09
+xrsw_n4 out_n arm_n vss sky130_fd_pr__res_high_po_5p73 l=1.09
 * switch at mid resistor, both ends at the output common mode
 * W 100 keeps Ron near 45 ohm at 1.5 V source level
 xswitch arm_p switch_gate arm_n vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
@@ -30,9 +30,5 @@ xswitch arm_p switch_gate arm_n vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 a
 * range inverter, high range_lo turns the switch on
 xinv_p switch_gate range_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv_n switch_gate range_lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads, removed once drawn
-cwire_out_p out_p vss 20f
-cwire_out_n out_n vss 20f
 
 .ends gain_stage

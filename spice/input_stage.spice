@@ -1,10 +1,13 @@
 .subckt input_stage vdd vss in_p in_n fb_p fb_n out_p out_n vbn vbp
 
-* input pair, common centroid when drawn
+* input pair, common centroid
 * 3.3 mA a side at 6 uA/um, gm 54 mS at gm/Id 16.5 for noise
 * L 0.18 gives gm*ro 36, so ro (650 ohm) barely loads RL
-xpair_p out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=540 l=0.18 nf=54 ad=78.3 as=81.2 pd=555.7 ps=576.2
-xpair_n out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=540 l=0.18 nf=54 ad=78.3 as=81.2 pd=555.7 ps=576.2
+* drawn as 30 units of 2 fingers a side, so 60 fingers of 9 um: an even unit
+* count in each of the two rows makes the centroid exact, and the shorter
+* finger keeps the gate resistance under 5 ohm
+xpair_p out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=540 l=0.18 nf=60 ad=81 as=159.3 pd=558 ps=1115.4
+xpair_n out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=540 l=0.18 nf=60 ad=81 as=159.3 pd=558 ps=1115.4
 
 * tail 6.5 mA, 64 times the bias diode at 5 uA/um
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1280 l=0.5 nf=64 ad=185.6 as=191.4 pd=1299 ps=1339
@@ -24,11 +27,5 @@ xrf_p1 out_n fb_p vss sky130_fd_pr__res_high_po w=2.85 l=4.18
 xrf_p2 out_n fb_p vss sky130_fd_pr__res_high_po w=2.85 l=4.18
 xrf_n1 out_p fb_n vss sky130_fd_pr__res_high_po w=2.85 l=4.18
 xrf_n2 out_p fb_n vss sky130_fd_pr__res_high_po w=2.85 l=4.18
-
-* estimated wire loads, removed once drawn
-cwire_in_p in_p vss 30f
-cwire_in_n in_n vss 30f
-cwire_out_p out_p vss 30f
-cwire_out_n out_n vss 30f
 
 .ends input_stage

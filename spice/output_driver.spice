@@ -19,8 +19,4 @@ xrbt_n2 source_n out_n vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 xrbt_n3 source_n out_n vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 xrbt_n4 source_n out_n vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 
-* estimated wire loads, removed once drawn
-cwire_out_p out_p vss 20f
-cwire_out_n out_n vss 20f
-
 .ends output_driver

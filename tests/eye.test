@@ -10,25 +10,26 @@ unset -nocomplain env(SIGNOFF_DIR)
 
 set ui 400e-12
 set from 400.0508e-6
+set data 400e-6
 set pattern [prbs7::sequence]
 
 # NRZ with 40 ps edges centred on the bit boundaries, on an uneven time grid
 # of 5 to 25 ps steps, with the bits in before placed ahead of from
-proc waveform {name levels {before {}}} {
+proc waveform {name levels {before {}} {delay 0.0}} {
     global ui from
     set all [concat $before $levels]
-    set begin [expr {$from - [llength $before] * $ui}]
+    set begin [expr {$from - [llength $before] * $ui + $delay}]
     set end [expr {$begin + [llength $all] * $ui}]
     set last [expr {[llength $all] - 1}]
     expr {srand(7)}
     set times {}
     set values {}
-    for {set t $begin} {$t < $end} {set t [expr {$t + 5e-12 + 20e-12 * rand()}]} {
+    for {set t [expr {$begin - $delay}]} {$t < $end} {set t [expr {$t + 5e-12 + 20e-12 * rand()}]} {
         lappend times $t
     }
     lappend times $end
     foreach t $times {
-        set n [expr {min($last, int(floor(($t - $begin) / $ui)))}]
+        set n [expr {max(0, min($last, int(floor(($t - $begin) / $ui))))}]
         set position [expr {$t - $begin - $n * $ui}]
         set level [lindex $all $n]
         if {$position < 20e-12 && $n > 0} {
@@ -46,12 +47,14 @@ proc waveform {name levels {before {}}} {
 }
 
 # levels from the main cursor, one post-cursor and the output common mode
-proc levels {count cursor {post 0.0}} {
-    global pattern
+proc levels {count cursor {post 0.0} {pattern {}}} {
+    if {![llength $pattern]} {
+        set pattern $::pattern
+    }
     set previous 0
     set result {}
     for {set n 0} {$n < $count} {incr n} {
-        set bit [lindex $pattern [expr {$n % 127}]]
+        set bit [lindex $pattern [expr {$n % [llength $pattern]}]]
         lappend result [expr {0.7 + $cursor * ($bit ? 1 : -1) + $post * ($previous ? 1 : -1)}]
         set previous $bit
     }
@@ -65,17 +68,42 @@ proc settling {} {
 }
 
 proc eye {directory args} {
-    global ui from
+    global ui from data
     if {![llength $args]} {
-        set args [list --ui $ui --emf 0.04 --from $from]
+        set args [list --ui $ui --emf 0.04 --from $from --data $data]
     }
     synthetic::run eye.tcl --dir $directory {*}$args
 }
 
-test eye-1.1 {clean NRZ of 0.2 V inner height against 20 mV half emf is 20 dB} -body {
+test eye-1.1 {clean NRZ of 0.2 V inner height against 20 mV half emf is 20 dB, no latency} -body {
     set result [eye [waveform clean [levels 254 0.1] [settling]]]
-    list [dict get $result status] [synthetic::close_to [dict get [synthetic::figures $result] height_db] 20.0 1e-6]
-} -result {0 1}
+    set figures [synthetic::figures $result]
+    list [dict get $result status] [synthetic::close_to [dict get $figures height_db] 20.0 1e-6] \
+        [expr {abs([dict get $figures latency_ps]) <= 400.0 / 64}] \
+        [synthetic::close_to [dict get $figures correlation] 1.0 0.02]
+} -result {0 1 1 1}
+
+# the pattern's own last bits ahead of from, so that a delayed copy brings
+# no settling levels after from
+proc lead {cursor {post 0.0}} {
+    lrange [levels 254 $cursor $post] 214 253
+}
+
+test eye-1.4 {an output 1.5 UI late is found, with the same height} -body {
+    global ui
+    set result [eye [waveform late [levels 300 0.1] [lead 0.1] [expr {1.5 * $ui}]]]
+    set figures [synthetic::figures $result]
+    list [dict get $result status] [synthetic::close_to [dict get $figures height_db] 20.0 1e-6] \
+        [expr {abs([dict get $figures latency_ps] - 600.0) <= 400.0 / 64}]
+} -result {0 1 1}
+
+test eye-1.5 {a latency of 0.3 UI is found to 1/64 UI} -body {
+    global ui
+    set result [eye [waveform slight [levels 300 0.1 0.02] [lead 0.1 0.02] [expr {0.3 * $ui}]]]
+    set figures [synthetic::figures $result]
+    list [dict get $result status] [expr {abs([dict get $figures latency_ps] - 120.0) <= 400.0 / 64}] \
+        [synthetic::close_to [dict get $figures height_db] [expr {20.0 * log10(0.16 / 0.02)}] 1e-6]
+} -result {0 1 1}
 
 test eye-1.2 {one post-cursor of 20 mV leaves 0.16 V, 18.06 dB} -body {
     set result [eye [waveform isi [levels 254 0.1 0.02] [settling]]]
@@ -84,15 +112,47 @@ test eye-1.2 {one post-cursor of 20 mV leaves 0.16 V, 18.06 dB} -body {
 } -result {0 1}
 
 test eye-1.3 {the samples ahead of from are left out} -body {
+    # the same waveform as eye-1.1 read from 40 bits earlier takes in the
+    # settling levels, which close the eye
     global ui from
     set directory [waveform ahead [levels 254 0.1] [settling]]
     set early [expr {$from - 40 * $ui}]
-    set result [eye $directory --ui $ui --emf 0.04 --from $early]
-    expr {[dict get [synthetic::figures $result] height_db] < 15.0}
-} -result 1
+    set result [eye $directory --ui $ui --emf 0.04 --from $early --data [expr {$early - 87 * $ui}]]
+    list [expr {[dict get $result status] != 0}] [dict get $result stdout]
+} -result {1 {}}
 
-test eye-2.1 {a stuck output is a closed eye and fails} -body {
+test eye-1.6 {a late output of 2.5 UI with the pattern ahead of it} -body {
+    global ui
+    set result [eye [waveform later [levels 300 0.1] [lead 0.1] [expr {2.5 * $ui}]]]
+    set figures [synthetic::figures $result]
+    list [dict get $result status] [expr {abs([dict get $figures latency_ps] - 1000.0) <= 400.0 / 64}]
+} -result {0 1}
+
+test eye-2.1 {a stuck output fails} -body {
     set result [eye [waveform stuck [lrepeat 254 0.7]]]
+    list [expr {[dict get $result status] != 0}] [dict get $result stdout] \
+        [string match "*does not follow the pattern*" [dict get $result stderr]]
+} -result {1 {} 1}
+
+test eye-2.6 {an inverted copy fails} -body {
+    set result [eye [waveform inverted [levels 254 -0.1] [settling]]]
+    list [expr {[dict get $result status] != 0}] [dict get $result stdout] \
+        [string match "*inverted*" [dict get $result stderr]]
+} -result {1 {} 1}
+
+test eye-2.7 {a 1.25 GHz clock carries no data and fails} -body {
+    set result [eye [waveform clock [levels 254 0.1 0.0 {1 0}] [settling]]]
+    list [expr {[dict get $result status] != 0}] [dict get $result stdout] \
+        [string match "*does not follow the pattern*" [dict get $result stderr]]
+} -result {1 {} 1}
+
+test eye-2.8 {a pattern with one bit in ten wrong has a closed eye and fails} -body {
+    global pattern
+    set wrong $pattern
+    for {set n 3} {$n < 127} {incr n 10} {
+        lset wrong $n [expr {1 - [lindex $wrong $n]}]
+    }
+    set result [eye [waveform wrong [levels 254 0.1 0.0 $wrong] [settling]]]
     list [expr {[dict get $result status] != 0}] [dict get $result stdout] \
         [string match "*eye is closed*" [dict get $result stderr]]
 } -result {1 {} 1}
@@ -142,14 +202,26 @@ test eye-3.2 {a garbled eye.txt fails} -body {
 } -result {1 {}}
 
 test eye-3.3 {missing or wrong options fail} -body {
-    global ui from
+    global ui from data
     set directory [waveform options [levels 254 0.1]]
-    lmap arguments [list [list --ui $ui --from $from] [list --ui $ui --emf 0 --from $from] \
-        [list --ui -4e-10 --emf 0.04 --from $from] [list --ui $ui --emf 0.04 --from $from --phases 32]] {
+    lmap arguments [list [list --ui $ui --from $from --data $data] [list --ui $ui --emf 0 --from $from --data $data] \
+        [list --ui -4e-10 --emf 0.04 --from $from --data $data] [list --ui $ui --emf 0.04 --from $from] \
+        [list --ui $ui --emf 0.04 --from $from --data [expr {$from + $ui}]] \
+        [list --ui $ui --emf 0.04 --from $from --data [expr {$data + 0.5 * $ui}]] \
+        [list --ui $ui --emf 0.04 --from $from --data $data --phases 32]] {
         set result [eye $directory {*}$arguments]
         list [expr {[dict get $result status] != 0}] [dict get $result stdout]
     }
-} -result [lrepeat 4 {1 {}}]
+} -result [lrepeat 7 {1 {}}]
+
+test eye-3.4 {a table cut off in its last row fails} -body {
+    set directory [waveform truncated [levels 254 0.1]]
+    set channel [open [file join $directory eye.txt] a]
+    puts -nonewline $channel " 4.00200000000000e-04 "
+    close $channel
+    set result [eye $directory]
+    list [expr {[dict get $result status] != 0}] [dict get $result stdout]
+} -result {1 {}}
 
 synthetic::cleanup
 cleanupTests

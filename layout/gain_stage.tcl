@@ -1,0 +1,485 @@
+# range resistor segment length in um, kept equal to the xrsw l in spice/gain_stage.spice
+set rsw_length 1.09
+set rd_length 1.29
+
+cellname create gain_stage
+load gain_stage
+snap internal
+
+proc u {x} {
+    return [expr {int(round($x * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# contact area with both layers grown around it
+proc contact {type lower upper x1 y1 x2 y2 {grow 0.06}} {
+    rect $lower [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect $upper [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect $type $x1 $y1 $x2 $y2
+}
+
+proc via1 {x1 y1 x2 y2} {contact m2contact m1 m2 $x1 $y1 $x2 $y2}
+proc via2 {x1 y1 x2 y2} {contact m3contact m2 m3 $x1 $y1 $x2 $y2}
+
+# m1 down to m3
+proc stack13 {x1 y1 x2 y2} {
+    via1 $x1 $y1 $x2 $y2
+    via2 $x1 $y1 $x2 $y2
+}
+
+# mcon onto a ring side, li widened under it
+proc ring_tie {x y} {
+    rect li [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    contact viali li m1 [expr {$x - 0.12}] [expr {$y - 0.12}] [expr {$x + 0.12}] [expr {$y + 0.12}]
+}
+
+# tap ring on its centre line, nwell added for the n kind
+proc ring {kind x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    if {$kind eq "p"} {
+        sky130::guard_ring_draw psc psd
+    } else {
+        sky130::guard_ring_draw nsc nsd
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    }
+}
+
+# generated device with its drawn bounding box moved to a lower-left corner
+proc place {name type x y args} {
+    box values 0 0 0 0
+    magic::gencell $type $name {*}$args
+    select cell $name
+    set b [box values]
+    move e [expr {[u $x] - [lindex $b 0]}]i
+    move n [expr {[u $y] - [lindex $b 1]}]i
+    set b [box values]
+    select clear
+    set result {}
+    foreach v $b {lappend result [expr {$v / 200.0}]}
+    return $result
+}
+
+proc place_centred {name type cx cy args} {
+    set b [place $name $type 0 0 {*}$args]
+    set w [expr {[lindex $b 2] - [lindex $b 0]}]
+    set h [expr {[lindex $b 3] - [lindex $b 1]}]
+    set x [expr {round(($cx - $w / 2.0) * 200.0) / 200.0}]
+    set y [expr {round(($cy - $h / 2.0) * 200.0) / 200.0}]
+    select cell $name
+    move e [u $x]i
+    move n [u $y]i
+    set b [box values]
+    select clear
+    set result {}
+    foreach v $b {lappend result [expr {$v / 200.0}]}
+    return $result
+}
+
+proc pin {name layer index x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# resistor row, common centroid for each of the four groups
+set rsw_width 5.73
+set rd_width 2.85
+set res_gap 0.48
+set res_head 2.08
+set row_order {dummy rsw_p rd_p rsw_n rsw_p rd_n rsw_n rsw_n rd_n rsw_p rsw_n rd_p rsw_p dummy}
+set row_width [expr {-$res_gap}]
+foreach kind $row_order {
+    if {[string match rd_* $kind]} {set w $rd_width} else {set w $rsw_width}
+    set row_width [expr {$row_width + $w + $res_gap}]
+}
+set margin 6.0
+set width [expr {round((2 * $margin + $row_width) * 100.0) / 100.0}]
+set row_left $margin
+set row_right [expr {$row_left + $row_width}]
+set row_centre [expr {($row_left + $row_right) / 2.0}]
+
+# core rows sit left of centre to keep the inputs short
+set core_x 21.5
+
+set rail 4.0
+
+# tail row
+set tail_pitch 0.79
+set tail_nf 42
+set tail_bottom 5.4
+set tail_top [expr {$tail_bottom + 20.0}]
+set tail_half [expr {$tail_nf / 2.0 * $tail_pitch + 0.145}]
+set tail_ring_y1 4.6
+set tail_ring_y2 [expr {$tail_top + 1.3}]
+set tail_ring_dx [expr {$tail_half + 0.7}]
+
+# pair row, signal buses spaced apart to cut the p to n coupling
+set pair_pitch 0.48
+set pair_nf 28
+set pair_half [expr {$pair_nf / 2.0 * $pair_pitch + 0.145}]
+set pair_dummy_x [expr {$pair_half + 0.27 + 0.625}]
+set pair_ring_dx [expr {$pair_dummy_x + 0.625 + 0.7}]
+set gate_a_bottom [list [expr {$tail_ring_y2 + 0.5}] [expr {$tail_ring_y2 + 1.5}]]
+set gate_b_bottom [list [expr {$tail_ring_y2 + 2.5}] [expr {$tail_ring_y2 + 3.5}]]
+set pair_ring_y1 [expr {$tail_ring_y2 + 4.1}]
+set pair_bottom [expr {$pair_ring_y1 + 1.0}]
+set pair_top [expr {$pair_bottom + 9.29}]
+set pair_ring_y2 [expr {$pair_top + 1.0}]
+set gate_a_top [list [expr {$pair_ring_y2 + 0.6}] [expr {$pair_ring_y2 + 1.6}]]
+set gate_b_top [list [expr {$pair_ring_y2 + 2.6}] [expr {$pair_ring_y2 + 3.6}]]
+set out_n_bus [list [expr {$pair_ring_y2 + 4.0}] [expr {$pair_ring_y2 + 5.2}]]
+set out_p_bus [list [expr {$pair_ring_y2 + 6.7}] [expr {$pair_ring_y2 + 7.9}]]
+
+# resistor row heights follow the two lengths
+set res_ring_y1 [expr {$pair_ring_y2 + 8.5}]
+set res_bottom [expr {$res_ring_y1 + 0.6}]
+set res_tallest [expr {max($rsw_length, $rd_length) + 2 * $res_head}]
+set res_ring_y2 [expr {round(($res_bottom + $res_tallest + 0.6) * 100.0) / 100.0}]
+set arm_p_bus [list [expr {$res_ring_y2 + 0.6}] [expr {$res_ring_y2 + 1.6}]]
+set arm_n_bus [list [expr {$res_ring_y2 + 3.1}] [expr {$res_ring_y2 + 4.1}]]
+set vdd_bus [list [expr {$res_ring_y2 + 4.6}] [expr {$res_ring_y2 + 6.6}]]
+
+# switch above the buses, under the vdd rail
+set switch_ring_y1 [expr {[lindex $vdd_bus 1] + 0.9}]
+set switch_bottom [expr {$switch_ring_y1 + 1.1}]
+set switch_top [expr {$switch_bottom + 10.0}]
+set switch_ring_y2 [expr {$switch_top + 1.7}]
+set height [expr {round(($switch_ring_y2 - 0.3 + $rail) * 100.0) / 100.0}]
+set switch_x $row_centre
+set switch_half [expr {5 * $pair_pitch + 0.145}]
+set switch_ring_dx [expr {$switch_half + 0.8}]
+
+# right margin verticals on met3
+set vdd_inv_x [expr {$width - 4.0}]
+set gate_x [expr {$width - 2.0}]
+
+# rails
+rect m1 0 0 $width $rail
+rect m2 0 0 $width $rail
+rect m2contact 0.3 0.3 [expr {$width - 0.3}] [expr {$rail - 0.7}]
+set vdd_y1 [expr {$height - $rail}]
+rect m1 0 $vdd_y1 $width $height
+rect m2 0 $vdd_y1 $width $height
+rect m2contact 0.3 [expr {$vdd_y1 + 0.7}] [expr {$width - 0.3}] [expr {$height - 0.3}]
+
+# tail with two shorted dummy fingers at each end
+set b [place xtail sky130::sky130_fd_pr__nfet_01v8 [expr {$core_x - $tail_half}] [expr {$tail_bottom - 0.13}] \
+    w 20 l 0.5 nf $tail_nf topc 1 botc 0 guard 0]
+puts "tail bbox $b"
+proc tail_strip {k} {
+    global core_x tail_half tail_pitch
+    return [expr {$core_x - $tail_half + 0.145 + $k * $tail_pitch}]
+}
+proc tail_finger {f} {
+    global tail_pitch
+    return [expr {[tail_strip $f] + $tail_pitch / 2.0}]
+}
+ring p [expr {$core_x - $tail_ring_dx}] $tail_ring_y1 [expr {$core_x + $tail_ring_dx}] $tail_ring_y2
+
+# sources and dummy strips down into the vss rail
+for {set k 0} {$k <= $tail_nf} {incr k} {
+    if {$k % 2 == 0 || $k == 1 || $k == $tail_nf - 1} {
+        set x [tail_strip $k]
+        rect m1 [expr {$x - 0.115}] 3.5 [expr {$x + 0.115}] [expr {$tail_bottom + 0.5}]
+    }
+}
+
+# dummy gates to their own strips
+foreach {s0 s1 f0 f1} [list 0 1 0 1 [expr {$tail_nf - 1}] $tail_nf [expr {$tail_nf - 2}] [expr {$tail_nf - 1}]] {
+    rect m1 [expr {[tail_strip $s0] - 0.115}] [expr {$tail_top - 0.4}] [expr {[tail_strip $s1] + 0.115}] [expr {$tail_top + 0.39}]
+    rect m1 [expr {[tail_finger $f0] - 0.23}] [expr {$tail_top + 0.16}] [expr {[tail_finger $f1] + 0.23}] [expr {$tail_top + 0.39}]
+}
+
+# drains to the tail bus
+set tail_bus [list [expr {$tail_top - 4.5}] [expr {$tail_top - 0.5}]]
+rect m2 [expr {[tail_strip 3] - 0.3}] [lindex $tail_bus 0] [expr {[tail_strip [expr {$tail_nf - 3}]] + 0.3}] [lindex $tail_bus 1]
+for {set k 3} {$k <= $tail_nf - 3} {incr k 2} {
+    set x [tail_strip $k]
+    rect m1 [expr {$x - 0.16}] [expr {[lindex $tail_bus 0] + 0.04}] [expr {$x + 0.16}] [expr {[lindex $tail_bus 1] - 0.04}]
+    rect m2contact [expr {$x - 0.13}] [expr {[lindex $tail_bus 0] + 0.1}] [expr {$x + 0.13}] [expr {[lindex $tail_bus 1] - 0.1}]
+}
+
+# gate strap to vbn, met3 pin at the bottom edge
+set gate_left [expr {[tail_finger 2] - 0.23}]
+rect m1 $gate_left [expr {$tail_top + 0.16}] [expr {[tail_finger [expr {$tail_nf - 3}]] + 0.23}] [expr {$tail_top + 0.8}]
+set vbn_x [expr {$core_x - $tail_ring_dx - 1.4}]
+via1 [expr {$gate_left + 0.1}] [expr {$tail_top + 0.25}] [expr {$gate_left + 0.7}] [expr {$tail_top + 0.7}]
+rect m2 [expr {$vbn_x - 0.5}] [expr {$tail_top + 0.19}] [expr {$gate_left + 0.76}] [expr {$tail_top + 0.76}]
+via2 [expr {$vbn_x - 0.35}] [expr {$tail_top + 0.25}] [expr {$vbn_x + 0.35}] [expr {$tail_top + 0.7}]
+rect m3 [expr {$vbn_x - 0.5}] 0 [expr {$vbn_x + 0.5}] [expr {$tail_top + 0.76}]
+
+# gain pair, units of two fingers around one drain
+place xpair sky130::sky130_fd_pr__nfet_01v8 [expr {$core_x - $pair_half}] [expr {$pair_bottom - 0.44}] \
+    w 9.29 l 0.15 nf $pair_nf topc 1 botc 1 guard 0
+proc pair_strip {k} {
+    global core_x pair_half pair_pitch
+    return [expr {$core_x - $pair_half + 0.145 + $k * $pair_pitch}]
+}
+proc pair_finger {f} {
+    global pair_pitch
+    return [expr {[pair_strip $f] + $pair_pitch / 2.0}]
+}
+foreach side {-1 1} name {xpair_dummy_left xpair_dummy_right} {
+    set cx [expr {$core_x + $side * $pair_dummy_x}]
+    place $name sky130::sky130_fd_pr__nfet_01v8 [expr {$cx - 0.625}] [expr {$pair_bottom - 0.44}] \
+        w 9.29 l 0.15 nf 2 topc 1 botc 1 guard 0
+    # all terminals shorted and tied to the ring
+    rect m1 [expr {$cx - 0.595}] [expr {$pair_top - 0.6}] [expr {$cx + 0.595}] [expr {$pair_top + 0.39}]
+    rect m1 [expr {$cx - 0.595}] [expr {$pair_bottom - 0.39}] [expr {$cx + 0.595}] [expr {$pair_bottom + 0.6}]
+    set ring_x [expr {$core_x + $side * $pair_ring_dx}]
+    foreach y [list [expr {$pair_top - 0.2}] [expr {$pair_bottom + 0.2}]] {
+        rect m1 [expr {min($cx, $ring_x) - 0.2}] [expr {$y - 0.2}] [expr {max($cx, $ring_x) + 0.2}] [expr {$y + 0.2}]
+        ring_tie $ring_x $y
+    }
+}
+ring p [expr {$core_x - $pair_ring_dx}] $pair_ring_y1 [expr {$core_x + $pair_ring_dx}] $pair_ring_y2
+
+# unit order, A is xpair_p (in_p, out_n), B is xpair_n (in_n, out_p)
+set pair_units {A B B A A B B A A B B A A B}
+set tail_pair_bus [list [expr {$pair_bottom + 0.3}] [expr {$pair_bottom + 2.6}]]
+set b_drain_bus [list [expr {$pair_bottom + 3.0}] [expr {$pair_bottom + 5.3}]]
+set a_drain_bus [list [expr {$pair_bottom + 5.7}] [expr {$pair_bottom + 8.0}]]
+set pair_bus_x1 [expr {[pair_strip 0] - 0.3}]
+set pair_bus_x2 [expr {[pair_strip $pair_nf] + 0.3}]
+foreach bus [list $tail_pair_bus $b_drain_bus $a_drain_bus] {
+    rect m2 $pair_bus_x1 [lindex $bus 0] $pair_bus_x2 [lindex $bus 1]
+}
+proc strip_via {x bus} {
+    rect m1 [expr {$x - 0.16}] [expr {[lindex $bus 0] + 0.04}] [expr {$x + 0.16}] [expr {[lindex $bus 1] - 0.04}]
+    rect m2contact [expr {$x - 0.13}] [expr {[lindex $bus 0] + 0.1}] [expr {$x + 0.13}] [expr {[lindex $bus 1] - 0.1}]
+}
+for {set k 0} {$k <= $pair_nf} {incr k 2} {
+    strip_via [pair_strip $k] $tail_pair_bus
+}
+set gate_bus_x1 [expr {[pair_finger 0] - 0.3}]
+set gate_bus_x2 [expr {[pair_finger [expr {$pair_nf - 1}]] + 0.3}]
+for {set unit 0} {$unit < $pair_nf / 2} {incr unit} {
+    set device [lindex $pair_units $unit]
+    set f0 [pair_finger [expr {2 * $unit}]]
+    set f1 [pair_finger [expr {2 * $unit + 1}]]
+    set drain [pair_strip [expr {2 * $unit + 1}]]
+    if {$device eq "A"} {
+        strip_via $drain $a_drain_bus
+        set top_bus $gate_a_top
+        set bottom_bus $gate_a_bottom
+    } else {
+        strip_via $drain $b_drain_bus
+        set top_bus $gate_b_top
+        set bottom_bus $gate_b_bottom
+    }
+
+    # top strap, second contact beside the first finger
+    set y0 $pair_top
+    rect poly [expr {$f0 - 0.075}] [expr {$y0 + 0.11}] [expr {$f1 + 0.165}] [expr {$y0 + 0.44}]
+    rect li [expr {$f0 - 0.025}] [expr {$y0 + 0.19}] [expr {$f1 + 0.165}] [expr {$y0 + 0.36}]
+    rect pc [expr {$f0 + 0.055}] [expr {$y0 + 0.19}] [expr {$f0 + 0.225}] [expr {$y0 + 0.36}]
+    rect m1 [expr {$f0 - 0.005}] [expr {$y0 + 0.16}] [expr {$f1 + 0.225}] [expr {$y0 + 0.39}]
+    rect m1 [expr {$drain - 0.21}] [expr {$y0 + 0.16}] [expr {$drain + 0.21}] [expr {[lindex $top_bus 1] - 0.1}]
+    via1 [expr {$drain - 0.15}] [expr {[lindex $top_bus 0] + 0.2}] [expr {$drain + 0.15}] [expr {[lindex $top_bus 1] - 0.2}]
+
+    # bottom strap, second contact beside the second finger
+    set y0 $pair_bottom
+    rect poly [expr {$f0 - 0.165}] [expr {$y0 - 0.44}] [expr {$f1 + 0.075}] [expr {$y0 - 0.11}]
+    rect li [expr {$f0 - 0.165}] [expr {$y0 - 0.36}] [expr {$f1 + 0.025}] [expr {$y0 - 0.19}]
+    rect pc [expr {$f1 - 0.225}] [expr {$y0 - 0.36}] [expr {$f1 - 0.055}] [expr {$y0 - 0.19}]
+    rect m1 [expr {$f0 - 0.225}] [expr {$y0 - 0.39}] [expr {$f1 + 0.005}] [expr {$y0 - 0.16}]
+    rect m1 [expr {$drain - 0.21}] [expr {[lindex $bottom_bus 0] + 0.1}] [expr {$drain + 0.21}] [expr {$y0 - 0.16}]
+    via1 [expr {$drain - 0.15}] [expr {[lindex $bottom_bus 0] + 0.2}] [expr {$drain + 0.15}] [expr {[lindex $bottom_bus 1] - 0.2}]
+}
+
+# gate buses, each input has an inner and an outer bus joined at the left
+set join_a_x 4.5
+set join_b_x 6.1
+rect m2 0 [lindex $gate_a_top 0] $gate_bus_x2 [lindex $gate_a_top 1]
+rect m2 [expr {$join_a_x - 0.5}] [lindex $gate_a_bottom 0] $gate_bus_x2 [lindex $gate_a_bottom 1]
+rect m2 [expr {$join_b_x - 0.5}] [lindex $gate_b_top 0] $gate_bus_x2 [lindex $gate_b_top 1]
+rect m2 0 [lindex $gate_b_bottom 0] $gate_bus_x2 [lindex $gate_b_bottom 1]
+foreach x [list $join_a_x $join_b_x] bus1 [list $gate_a_top $gate_b_top] bus2 [list $gate_a_bottom $gate_b_bottom] {
+    via2 [expr {$x - 0.35}] [expr {[lindex $bus1 0] + 0.15}] [expr {$x + 0.35}] [expr {[lindex $bus1 1] - 0.15}]
+    via2 [expr {$x - 0.35}] [expr {[lindex $bus2 0] + 0.15}] [expr {$x + 0.35}] [expr {[lindex $bus2 1] - 0.15}]
+    rect m3 [expr {$x - 0.5}] [expr {min([lindex $bus1 0], [lindex $bus2 0])}] [expr {$x + 0.5}] [expr {max([lindex $bus1 1], [lindex $bus2 1])}]
+}
+
+# pair to tail and pair to output on met3, mirrored about the row centre
+proc met3_link {x bus1 bus2} {
+    via2 [expr {$x - 0.45}] [expr {[lindex $bus1 0] + 0.15}] [expr {$x + 0.45}] [expr {[lindex $bus1 1] - 0.15}]
+    via2 [expr {$x - 0.45}] [expr {[lindex $bus2 0] + 0.15}] [expr {$x + 0.45}] [expr {[lindex $bus2 1] - 0.15}]
+    rect m3 [expr {$x - 0.6}] [expr {min([lindex $bus1 0], [lindex $bus2 0])}] [expr {$x + 0.6}] [expr {max([lindex $bus1 1], [lindex $bus2 1])}]
+}
+foreach side {-1 1} {
+    met3_link [expr {$core_x + $side * 1.0}] $tail_pair_bus $tail_bus
+    met3_link [expr {$core_x + $side * 5.8}] $tail_pair_bus $tail_bus
+    met3_link [expr {$core_x + $side * 1.8}] $a_drain_bus $out_n_bus
+    met3_link [expr {$core_x + $side * 5.4}] $b_drain_bus $out_p_bus
+}
+
+# output buses run to the right edge
+set out_x1 [expr {$row_left}]
+rect m2 $out_x1 [lindex $out_n_bus 0] $width [lindex $out_n_bus 1]
+rect m2 $out_x1 [lindex $out_p_bus 0] $width [lindex $out_p_bus 1]
+
+# resistor row, rsw with arm on top, rd with vdd on top
+set x $row_left
+set index 0
+set res_ring_x1 [expr {$row_left - 0.565}]
+set res_ring_x2 [expr {$row_right + 0.565}]
+foreach kind $row_order {
+    if {[string match rd_* $kind]} {
+        set w $rd_width
+        set type sky130::sky130_fd_pr__res_high_po_2p85
+        set length $rd_length
+    } else {
+        set w $rsw_width
+        set type sky130::sky130_fd_pr__res_high_po_5p73
+        set length $rsw_length
+    }
+    set b [place res_$index $type $x $res_bottom l $length nx 1 guard 0]
+    set cx [expr {$x + $w / 2.0}]
+    set y1 [lindex $b 1]
+    set y2 [lindex $b 3]
+    switch $kind {
+        dummy {set top_bus {}; set bottom_bus {}}
+        rsw_p {set top_bus $arm_p_bus; set bottom_bus $out_p_bus}
+        rsw_n {set top_bus $arm_n_bus; set bottom_bus $out_n_bus}
+        rd_p {set top_bus $vdd_bus; set bottom_bus $out_n_bus}
+        rd_n {set top_bus $vdd_bus; set bottom_bus $out_p_bus}
+    }
+    if {$kind eq "dummy"} {
+        # both heads to the ring
+        if {$index == 0} {set ring_x $res_ring_x1} else {set ring_x $res_ring_x2}
+        foreach y [list [expr {$y1 + 1.0}] [expr {$y2 - 1.0}]] {
+            rect m1 [expr {min($cx, $ring_x) - 0.3}] [expr {$y - 0.3}] [expr {max($cx, $ring_x) + 0.3}] [expr {$y + 0.3}]
+            ring_tie $ring_x $y
+        }
+    } else {
+        rect m1 [expr {$cx - 0.6}] [lindex $bottom_bus 0] [expr {$cx + 0.6}] [expr {$y1 + 1.0}]
+        via1 [expr {$cx - 0.5}] [expr {[lindex $bottom_bus 0] + 0.15}] [expr {$cx + 0.5}] [expr {[lindex $bottom_bus 1] - 0.15}]
+        rect m1 [expr {$cx - 0.6}] [expr {$y2 - 1.0}] [expr {$cx + 0.6}] [lindex $top_bus 1]
+        via1 [expr {$cx - 0.5}] [expr {[lindex $top_bus 0] + 0.15}] [expr {$cx + 0.5}] [expr {[lindex $top_bus 1] - 0.15}]
+    }
+    set x [expr {$x + $w + $res_gap}]
+    incr index
+}
+ring p $res_ring_x1 $res_ring_y1 $res_ring_x2 $res_ring_y2
+
+# arm and vdd buses over the row, vdd bus up to the rail at both ends
+rect m2 $row_left [lindex $arm_p_bus 0] $row_right [lindex $arm_p_bus 1]
+rect m2 $row_left [lindex $arm_n_bus 0] $row_right [lindex $arm_n_bus 1]
+rect m2 $row_left [lindex $vdd_bus 0] [expr {$vdd_inv_x + 0.5}] [lindex $vdd_bus 1]
+foreach x1 [list [expr {$row_left + 0.5}] [expr {$row_right - 3.0}]] {
+    rect m2 $x1 [lindex $vdd_bus 0] [expr {$x1 + 2.5}] $height
+}
+
+# range switch, arms on local buses over the fingers
+place_centred xswitch sky130::sky130_fd_pr__pfet_01v8 $switch_x [expr {$switch_bottom + 5.0}] \
+    w 10 l 0.15 nf 10 topc 1 botc 1 guard 0
+ring n [expr {$switch_x - $switch_ring_dx}] $switch_ring_y1 [expr {$switch_x + $switch_ring_dx}] $switch_ring_y2
+for {set x [expr {$switch_x - $switch_ring_dx + 0.6}]} {$x < $switch_x + $switch_ring_dx - 0.5} {set x [expr {$x + 1.0}]} {
+    ring_tie $x $switch_ring_y2
+}
+proc switch_strip {k} {
+    global switch_x switch_half pair_pitch
+    return [expr {$switch_x - $switch_half + 0.145 + $k * $pair_pitch}]
+}
+set arm_p_local [list [expr {$switch_bottom + 0.4}] [expr {$switch_bottom + 4.6}]]
+set arm_n_local [list [expr {$switch_bottom + 5.4}] [expr {$switch_bottom + 9.6}]]
+foreach bus [list $arm_p_local $arm_n_local] {
+    rect m2 [expr {[switch_strip 0] - 0.3}] [lindex $bus 0] [expr {[switch_strip 10] + 0.3}] [lindex $bus 1]
+}
+for {set k 0} {$k <= 10} {incr k} {
+    if {$k % 2 == 0} {strip_via [switch_strip $k] $arm_p_local} else {strip_via [switch_strip $k] $arm_n_local}
+}
+met3_link [expr {$switch_x - 1.3}] $arm_p_local $arm_p_bus
+met3_link [expr {$switch_x + 1.3}] $arm_n_local $arm_n_bus
+
+# switch gate straps, top one carries switch_gate to the right margin
+set f_first [expr {[switch_strip 0] + 0.24}]
+set f_last [expr {[switch_strip 9] + 0.24}]
+set y0 $switch_top
+rect poly [expr {$f_first - 0.075}] [expr {$y0 + 0.13}] [expr {$f_last + 0.165}] [expr {$y0 + 0.485}]
+rect li [expr {$f_first + 0.4}] [expr {$y0 + 0.235}] [expr {$f_last + 0.165}] [expr {$y0 + 0.405}]
+rect m1 [expr {$f_first + 0.4}] [expr {$y0 + 0.205}] [expr {$f_last + 0.225}] [expr {$y0 + 0.435}]
+rect m1 [expr {$f_last - 0.9}] [expr {$y0 + 0.205}] [expr {$f_last + 0.225}] [expr {$y0 + 1.0}]
+stack13 [expr {$f_last - 0.7}] [expr {$y0 + 0.4}] [expr {$f_last + 0.1}] [expr {$y0 + 0.85}]
+rect m3 [expr {$f_last - 0.76}] [expr {$y0 + 0.34}] [expr {$gate_x + 0.4}] [expr {$y0 + 0.91}]
+set y0 $switch_bottom
+rect poly [expr {$f_first - 0.165}] [expr {$y0 - 0.485}] [expr {$f_last + 0.075}] [expr {$y0 - 0.13}]
+rect li [expr {$f_first - 0.165}] [expr {$y0 - 0.405}] [expr {$f_last - 0.4}] [expr {$y0 - 0.235}]
+rect m1 [expr {$f_first - 0.225}] [expr {$y0 - 0.435}] [expr {$f_last - 0.4}] [expr {$y0 - 0.205}]
+
+# range_lo inverter at the bottom right
+set inv_x [expr {$width - 8.0}]
+set inv_n_y 6.2
+set inv_p_y 11.4
+place_centred xinv_n sky130::sky130_fd_pr__nfet_01v8 $inv_x $inv_n_y w 1 l 0.15 nf 1 topc 1 botc 1 guard 0
+place_centred xinv_p sky130::sky130_fd_pr__pfet_01v8 $inv_x $inv_p_y w 2 l 0.15 nf 1 topc 1 botc 1 guard 0
+ring p [expr {$inv_x - 1.1}] [expr {$inv_n_y - 1.6}] [expr {$inv_x + 1.1}] [expr {$inv_n_y + 1.6}]
+ring n [expr {$inv_x - 1.2}] [expr {$inv_p_y - 2.1}] [expr {$inv_x + 1.2}] [expr {$inv_p_y + 2.1}]
+ring_tie [expr {$inv_x + 0.6}] [expr {$inv_n_y - 1.6}]
+rect m1 [expr {$inv_x + 0.4}] 3.5 [expr {$inv_x + 0.8}] [expr {$inv_n_y - 1.6}]
+
+# unused pads widened to the minimum met1 area
+rect m1 [expr {$inv_x - 0.145}] [expr {$inv_n_y - 1.1}] [expr {$inv_x + 0.145}] [expr {$inv_n_y - 0.66}]
+rect m1 [expr {$inv_x - 0.145}] [expr {$inv_p_y + 1.205}] [expr {$inv_x + 0.145}] [expr {$inv_p_y + 1.65}]
+
+# source to vss, drains joined on met2
+strip_via [expr {$inv_x - 0.24}] [list [expr {$inv_n_y - 0.4}] [expr {$inv_n_y + 0.4}]]
+rect m2 [expr {$inv_x - 0.4}] 3.5 [expr {$inv_x - 0.08}] [expr {$inv_n_y + 0.34}]
+strip_via [expr {$inv_x + 0.24}] [list [expr {$inv_n_y - 0.4}] [expr {$inv_n_y + 0.4}]]
+strip_via [expr {$inv_x + 0.24}] [list [expr {$inv_p_y - 0.8}] [expr {$inv_p_y - 0.1}]]
+rect m2 [expr {$inv_x + 0.08}] [expr {$inv_n_y - 0.34}] [expr {$inv_x + 0.4}] [expr {$inv_p_y - 0.16}]
+
+# gates joined between the devices, range_lo from the bottom edge
+set jog_y [expr {($inv_n_y + $inv_p_y) / 2.0}]
+rect m1 [expr {$inv_x - 0.145}] [expr {$inv_n_y + 0.66}] [expr {$inv_x + 0.145}] [expr {$inv_p_y - 1.205}]
+rect m1 [expr {$inv_x - 2.1}] [expr {$jog_y - 0.3}] [expr {$inv_x + 0.145}] [expr {$jog_y + 0.3}]
+stack13 [expr {$inv_x - 1.9}] [expr {$jog_y - 0.22}] [expr {$inv_x - 1.3}] [expr {$jog_y + 0.22}]
+set range_x [expr {$inv_x - 1.6}]
+rect m3 [expr {$range_x - 0.5}] 0 [expr {$range_x + 0.5}] [expr {$jog_y + 0.3}]
+
+# switch_gate out on met2 to the right margin, then up on met3
+set sg_y [expr {$jog_y + 0.9}]
+rect m2 [expr {$inv_x + 0.08}] [expr {$sg_y - 0.3}] [expr {$gate_x + 0.4}] [expr {$sg_y + 0.3}]
+via2 [expr {$gate_x - 0.3}] [expr {$sg_y - 0.24}] [expr {$gate_x + 0.3}] [expr {$sg_y + 0.24}]
+rect m3 [expr {$gate_x - 0.4}] [expr {$sg_y - 0.3}] [expr {$gate_x + 0.4}] [expr {$switch_top + 0.91}]
+
+# pfet source and well tie up to vdd
+set p_ring_top [expr {$inv_p_y + 2.1}]
+strip_via [expr {$inv_x - 0.24}] [list [expr {$inv_p_y + 0.1}] [expr {$inv_p_y + 0.8}]]
+rect m2 [expr {$inv_x - 0.4}] [expr {$inv_p_y + 0.16}] [expr {$inv_x - 0.08}] [expr {$p_ring_top + 1.0}]
+ring_tie [expr {$inv_x - 0.24}] $p_ring_top
+rect m1 [expr {$inv_x - 0.5}] [expr {$p_ring_top - 0.2}] [expr {$inv_x + 0.1}] [expr {$p_ring_top + 1.0}]
+via1 [expr {$inv_x - 0.4}] [expr {$p_ring_top + 0.3}] [expr {$inv_x - 0.08}] [expr {$p_ring_top + 0.9}]
+rect m2 [expr {$inv_x - 0.46}] [expr {$p_ring_top + 0.24}] [expr {$vdd_inv_x + 0.4}] [expr {$p_ring_top + 0.96}]
+via2 [expr {$vdd_inv_x - 0.3}] [expr {$p_ring_top + 0.3}] [expr {$vdd_inv_x + 0.3}] [expr {$p_ring_top + 0.9}]
+via2 [expr {$vdd_inv_x - 0.3}] [expr {[lindex $vdd_bus 0] + 0.3}] [expr {$vdd_inv_x + 0.3}] [expr {[lindex $vdd_bus 1] - 0.3}]
+rect m3 [expr {$vdd_inv_x - 0.4}] [expr {$p_ring_top + 0.24}] [expr {$vdd_inv_x + 0.4}] [lindex $vdd_bus 1]
+
+# ring ties to vss, a met1 spine up the left edge
+set spine_x 1.0
+rect m1 [expr {$spine_x - 0.3}] 3.5 [expr {$spine_x + 0.3}] [expr {$res_ring_y1 + 2.0}]
+ring_tie [expr {$core_x - $tail_ring_dx}] [expr {$tail_ring_y1 + 4.0}]
+rect m1 [expr {$spine_x - 0.3}] [expr {$tail_ring_y1 + 3.8}] [expr {$core_x - $tail_ring_dx}] [expr {$tail_ring_y1 + 4.2}]
+ring_tie [expr {$core_x - $pair_ring_dx}] [expr {$pair_ring_y1 + 4.0}]
+rect m1 [expr {$spine_x - 0.3}] [expr {$pair_ring_y1 + 3.8}] [expr {$core_x - $pair_ring_dx}] [expr {$pair_ring_y1 + 4.2}]
+ring_tie $res_ring_x1 [expr {$res_ring_y1 + 2.0}]
+rect m1 [expr {$spine_x - 0.3}] [expr {$res_ring_y1 + 1.8}] $res_ring_x1 [expr {$res_ring_y1 + 2.2}]
+
+# pins
+pin vdd m2 1 0 $vdd_y1 $width $height
+pin vss m2 2 0 0 $width $rail
+pin in_p m2 3 0 [lindex $gate_a_top 0] 1.0 [lindex $gate_a_top 1]
+pin in_n m2 4 0 [lindex $gate_b_bottom 0] 1.0 [lindex $gate_b_bottom 1]
+pin out_p m2 5 [expr {$width - 1.2}] [lindex $out_p_bus 0] $width [lindex $out_p_bus 1]
+pin out_n m2 6 [expr {$width - 1.2}] [lindex $out_n_bus 0] $width [lindex $out_n_bus 1]
+pin vbn m3 7 [expr {$vbn_x - 0.5}] 0 [expr {$vbn_x + 0.5}] 1.0
+pin range_lo m3 8 [expr {$range_x - 0.5}] 0 [expr {$range_x + 0.5}] 1.0
+
+puts "gain_stage size $width x $height"
+select top cell
+gds write gain_stage.gds
+quit -noprompt

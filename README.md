@@ -1,6 +1,6 @@
 # ardband-amp
 
-ardband-amp is a differential wideband gain block for the SKY130 process at 1.8 V. It matches a 100 ohm differential line by resistive shunt feedback, gives about 16 dB from 10 MHz to beyond 1.8 GHz, and drops to about 7 dB with a wider band when `range_lo` is high. It has no inductor and no on-chip coupling capacitor. Every gain is a transconductance times a res_high_po resistor, and every transconductance is set by one constant-gm bias built on the same resistor, so the gain holds over temperature and the resistor corners.
+ardband-amp is a differential wideband gain block for the SKY130 process at 1.8 V. It matches a 100 ohm differential line by resistive shunt feedback, gives about 16.5 dB from 10 MHz to beyond 1.45 GHz, and drops to about 6.5 dB with a wider band when `range_lo` is high. It has no inductor and no on-chip coupling capacitor. Every gain is a transconductance times a res_high_po resistor, and every transconductance is set by one constant-gm bias built on the same resistor, so the gain holds over temperature and the resistor corners.
 
 ```
           +--------------+     +-------------+     +---------------+
@@ -13,28 +13,34 @@ ardband-amp is a differential wideband gain block for the SKY130 process at 1.8 
           +--------------------------------------------------------
 ```
 
-The input stage is an NMOS common-source pair whose feedback resistors from drain to gate set the 50 ohm a side input. The gain stage is a resistively loaded pair. `range_lo` turns on a PMOS switch at the middle of a resistor across the gain stage's outputs, which lowers the gain and raises that node's pole without moving its common-mode level. The output driver is a pair of source followers with series back-termination. Sizing, operating point and design failures are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
+The input stage is an NMOS common-source pair whose feedback resistors from drain to gate set the 50 ohm a side input. The gain stage is a resistively loaded pair. `range_lo` turns on a PMOS switch at the middle of a resistor across the gain stage's outputs, which lowers the gain and raises that node's pole without moving its common-mode level. The output driver is a pair of source followers with series back-termination. Each block is drawn by a Magic Tcl script in `layout/`. Sizing, operating point, layout and design failures are in `doc/design_notes.rst`, and the review of the plan in `doc/design_review.rst`.
 
 ## Results
 
-All figures are from the schematics with junction areas and estimated wire loads. No layout is drawn yet, so none is extracted. They come from `signoff run signoff/ardband_amp.toml`, whose corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 105 C, res and cap high), ss_cold (1.7 V, -20 C, res and cap high) and ff_cold (1.9 V, -20 C, res and cap low). Benches drive from 50 ohm a side through 100 nF, and load each output with 200 fF and 50 ohm through 100 nF.
+The figures below are from `signoff run signoff/ardband_amp.toml`, which simulates the four blocks as capacitance-extracted layouts. Its corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 105 C, res and cap high), ss_cold (1.7 V, -20 C, res and cap high) and ff_cold (1.9 V, -20 C, res and cap low). Benches drive from 50 ohm a side through 100 nF, and load each output with 200 fF and 50 ohm through 100 nF.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 100 MHz, high range (dB) | at least 13 | 16.47 | 16.77 | 16.44 | 17.99 |
-| S21 at 100 MHz, low range (dB) | 5.5 to 9 | 7.10 | 7.36 | 7.05 | 8.78 |
-| -3 dB bandwidth, high range (GHz) | at least 1.2 | 2.18 | 1.80 | 1.91 | 2.66 |
-| -3 dB bandwidth, low range (GHz) | at least 1.8 | 2.65 | 2.22 | 2.36 | 3.19 |
-| S11, 10 MHz to 1 GHz, worse range (dB) | at most -10 | -24.9 | -18.1 | -20.0 | -18.9 |
-| NF at 500 MHz, high range (dB) | at most 7 | 4.67 | 5.78 | 4.35 | 3.89 |
-| group-delay variation, 50 MHz to 1 GHz (ps) | at most 50 | 8.5 | 13.7 | 11.5 | 5.9 |
-| input-loop phase margin, input open (deg) | at least 45 | 76.3 | 75.7 | 75.7 | 77.5 |
-| Rollett K, lowest to 10 GHz | above 1 | 262 | 292 | 284 | 218 |
-| supply current after start-up (mA) | at least 5 | 21.2 | 20.7 | 15.8 | 23.4 |
-| eye height over half the EMF, 2.5 Gb/s PRBS7 (dB) | at least 11 (12 at tt) | 16.3 | 16.6 | 16.2 | 17.8 |
-| supply power (mW) | at most 45 | 38.2 | | | |
+| S21 at 100 MHz, high range (dB) | at least 13 | 16.55 | 16.89 | 16.68 | 18.05 |
+| S21 at 100 MHz, low range (dB) | 5.5 to 9 | 6.52 | 6.86 | 6.69 | 8.18 |
+| -3 dB bandwidth, high range (GHz) | at least 1.2 | 1.79 | 1.48 | 1.57 | 2.19 |
+| -3 dB bandwidth, low range (GHz) | at least 1.8 | 2.43 | 2.05 | 2.18 | 2.93 |
+| S11, 10 MHz to 1 GHz, worse range (dB) | at most -10 | -24.7 | -17.2 | -19.2 | -19.2 |
+| NF at 500 MHz, high range (dB) | at most 7 | 4.62 | 5.72 | 4.28 | 3.85 |
+| group-delay variation, 50 MHz to 1 GHz (ps) | at most 50 | 13.4 | 22.2 | 18.8 | 8.5 |
+| input-loop phase margin, worse range (deg) | at least 45 | 75.3 | 74.7 | 74.7 | 76.5 |
+| Rollett K, lowest to 10 GHz | above 1 | 399 | 429 | 419 | 347 |
+| supply current after start-up (mA) | at least 5 | 21.5 | 21.1 | 16.3 | 23.7 |
+| eye height over half the EMF, 2.5 Gb/s PRBS7 (dB) | at least 11 (12 at tt) | 16.36 | 16.43 | 16.25 | 17.88 |
+| supply power (mW) | at most 45 | 38.7 | | | |
 
-Over 16 mismatch samples at tt, S21 in the high range lies from 15.56 to 16.99 dB, and the output offset has a standard deviation of 5.1 mV. The planted start-up fault drops the supply current to 0.04 to 0.07 mA at all four corners, and the run catches it. The model rows and the extracted figures are open, as `signoff/pending` lists.
+Over 16 mismatch samples at tt, S21 in the high range lies from 16.37 to 16.78 dB, and the output offset, which has no correction, has a standard deviation of 6.8 mV. In the low range the samples lie from 6.48 to 6.96 dB at ss_cold and from 7.98 to 8.43 dB at ff_cold. The planted start-up fault drops the supply current to 0.04 to 0.07 mA at all four corners, and the run catches it. The model's agreement row is open, as `signoff/pending` lists, because the model is not built yet. The stretch goal of 1.6 GHz for the high-range bandwidth, which gates nothing, is missed at ss_hot (1.48 GHz) and ss_cold (1.57 GHz).
+
+The whole amplifier is judged as one drawn top by `signoff run signoff/ardband_amp_layout.toml`. It passes Magic's and KLayout's DRC with no error and matches LVS, and on the whole extracted top the high-range bandwidth is 1.78 GHz at tt, 1.47 GHz at ss_hot and 2.18 GHz at ff_cold (at least 1.2). The top is 316 x 184 um (58,144 um2) with 3.8 pF of extracted wiring capacitance, most of it on the bias nodes. Its planted layout fault, the input stage's feedback resistors returned to the opposite gates, is caught by LVS.
+
+![layout of the whole amplifier](doc/layout.png)
+
+The picture is made by `make picture` from the built GDS (inputs at the left, outputs at the right, bias and its MIM decoupling below).
 
 ## Pins
 
@@ -52,10 +58,10 @@ The inputs rest at about 1.3 V and the outputs at about 0.6 V, so both must be A
 
 `make` simulates every bench at the typical corner and prints the results for both ranges as a table.
 
-`make test` runs the reduction tests (`tclsh tests/all.tcl`) and `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make test` runs the reduction tests (`tclsh tests/all.tcl`), builds the layouts (`make layout`, batch Magic, into `build/layout/`) and runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
-Other targets: `make sweeps` (device gm/Id sweeps), `make crossings` (the `sp` bench at the corner crossings, outside CI) and `make prbs` (regenerates the PRBS7 source).
+Other targets, outside CI: `make crossings` (`sp`, `startup` and `loop` at the corner crossings, and start-up on 10 ms and 1 us ramps), `make bias` (the bias currents over 16 mismatch samples), `make picture` (the layout picture, with KLayout's Python module), `make sweeps` (device gm/Id sweeps) and `make prbs` (regenerates the PRBS7 source).
 
 ## Tools
 
-ngspice (45), Tcl 8.6 with tcllib, Magic, netgen, KLayout, OpenVAF and `signoff`, with the SKY130 kit under `PDK_ROOT`. Magic, netgen, KLayout and OpenVAF are needed once the layout and the model exist. `signoff` is the project's sign-off. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+ngspice (45), Tcl 8.6 with tcllib, Magic, netgen, KLayout and `signoff`, with the SKY130 kit under `PDK_ROOT`. OpenVAF is needed once the model exists. `signoff` is the project's sign-off. The last line of its run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
