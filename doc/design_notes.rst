@@ -78,10 +78,10 @@ core                                   10/0.5 and 40/0.5 um, K = 4       40/2 an
 PMOS mirror                            40/0.5 um                         120/3 um
 vbn diode                              20/0.5 um at 100 uA               40/0.5 um at 200 uA
 vbn diode current                      64.9 to 78.0 uA, sigma 5.5 %      144.4 to 151.2 uA, sigma 1.3 %
-input stage tail                       sigma 6.4 %                       sigma 2.1 %
+input stage tail                       sigma 6.5 %                       sigma 2.1 %
 =====================================  ================================  ================================
 
-The first-cut figures are from the same bench on the landed first cut. Which devices set the spread was found with design runs on a parameterised copy of the core, which are not part of the project. A single device's Vgs over 30 samples at tt gave 4.4 mV um for the nfet and 5.9 mV um for the pfet (sigma times the square root of the gate area). With the core NMOS and Rb enlarged and the PMOS mirror at 40/1 um, the spread stayed near 3 %. Enlarging the PMOS mirror to 160/4 um took it to 1.3 %. The PMOS mirror is therefore the main source, then the core pair, then the ``vbn`` diode against the tails. The present design gives the PMOS mirror 360 um2 of gate a device, the core pair 80 and 320 um2, and the diode 20 um2.
+The first-cut figures are from the same bench run on the first cut's bias block. Which devices set the spread was found with design runs on a parameterised copy of the core, which are not part of the project. A single device's Vgs over 30 samples at tt gave 4.4 mV um for the nfet and 5.9 mV um for the pfet (sigma times the square root of the gate area). With the core NMOS and Rb enlarged and the PMOS mirror at 40/1 um, the spread stayed near 3 %. Enlarging the PMOS mirror to 160/4 um took it to 1.3 %. The PMOS mirror is therefore the main source, then the core pair, then the ``vbn`` diode against the tails. The present design gives the PMOS mirror 360 um2 of gate a device, the core pair 80 and 320 um2, and the diode 20 um2.
 
 The ``bias`` bench also gives the mean currents. The ``vbn`` diode carries 202 uA at tt, 148 uA at ss_cold and 220 uA at ff_cold. The ss_cold current is low because gm follows 1/Rb and Rb is at its high corner.
 
@@ -198,11 +198,11 @@ via2 and the 1.2 um met3 trunk                         0.33 ohm
 total                                                  4.98 ohm
 =====================================================  ===============
 
-The extraction holds no resistance, so the noise cost was run by adding 4.8 ohm in series with each gate of a scratch copy of the schematic (``sp`` at ss_hot, ``--schematic``). NF at 500 MHz rises from 5.76 to 5.97 dB there, and from 4.64 to 4.87 dB at tt. With one end contacted, about 16 ohm a side, the cost would be about three times larger.
+The extraction holds no resistance, so the noise cost was run by adding 4.8 ohm, close to the estimate, in series with each gate of a scratch copy of the schematic (``sp`` at ss_hot, ``--schematic``). NF at 500 MHz rises from 5.76 to 5.97 dB there, and from 4.64 to 4.87 dB at tt. With one end contacted, about 16 ohm a side, the cost would be about three times larger.
 
 The pair's drain column keeps its contact only under its own met1 strap, about a third of the finger, to take the drain strips off the source strips beside them. The drain current then runs up to 6 um along the diffusion, which drops about 90 mV at the far end of a finger. The gate and drain rest at the same level, so the pair keeps about a threshold of saturation margin. The extraction holds no diffusion resistance, so this drop is an estimate and no simulation shows it.
 
-Supply straps. The kit's tech LEF allows 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4 (average, Tj 90 C), and 0.29 mA per via1 and 0.48 mA per via2 and via3. Each block's rails carry only its own current, and are sized for twice that current at ff_cold (input stage 4 um of met1 and met2, gain stage 4 um, output driver 6 um). In the top the whole 28 mA leaves through a 10 um met4 vss strap over the row's vss rails and enters through an 8 um met4 vdd strap above the row, with 8 um met3 drops and via arrays onto each block's rails. Each strap carries at least twice the current that the amplifier draws at ff_cold (23.9 mA).
+Supply straps. The kit's tech LEF allows 2.8 mA/um on met1 and met2, 6.8 mA/um on met3 and met4 (average, Tj 90 C), and 0.29 mA per via1 and 0.48 mA per via2 and via3. Each block's rails carry only its own current, and are sized for twice that current at ff_cold (input stage 4 um of met1 and met2, gain stage 4 um, output driver 6 um). In the top the supply current leaves through a 10 um met4 vss strap over the row's vss rails (68 mA) and enters through an 8 um met4 vdd strap above the row (54 mA), with 8 um met3 drops and via arrays onto each block's rails. Both carry more than twice the 23.9 mA that the amplifier draws at ff_cold. At the crossing with the resistors low at 105 C it draws 30.7 mA, which the vdd strap carries with a factor of 1.8.
 
 Extracted capacitance
 ---------------------
@@ -260,13 +260,13 @@ Design failures
 
 **Gate resistance after the capacitance pass.** The capacitance pass first narrowed the pair's gate buses to 1.2 um, which raised the gate resistance to about 5.15 ohm a side, over the 5 ohm limit. The buses were widened to 1.6 um by moving their inner edges (4.98 ohm, 6 fF more at each input). Widening the input trunks back to 2 um as well put their vias on the substrate ring and shorted in_p to vss in LVS, so the trunks stayed at 1.2 um.
 
-**Noise figure of the first input pair.** The first cut had a 270 um input pair at 3.2 mA (gm/Id 13.5) and Rf of 250 ohm. It read NF 6.0 dB at tt in a scratch ac and .noise run, over the 5 dB target. The input pair gave 57 % of the output noise, and its flicker noise was still about a quarter of its noise at 500 MHz. The pair was widened to 540 um at the same current (gm/Id 16.5), which lowers both parts. NF is now 4.67 dB at tt.
+**Noise figure of the first input pair.** The first cut had a 270 um input pair at 3.2 mA (gm/Id 13.5) and Rf of 250 ohm. It read NF 6.0 dB at tt in a scratch ac and .noise run, over the 5 dB target. The input pair gave 57 % of the output noise, and its flicker noise was still about a quarter of its noise at 500 MHz. The pair was widened to 540 um at the same current (gm/Id 16.5), which lowers both parts. The first cut then read NF 4.67 dB at tt on its schematic.
 
 **Input match after widening.** Widening the pair raised gm and pulled Rin below 50 ohm, so S11 rose to -24 dB at 10 MHz (scratch run with a 400 um pair). Rf was raised to 310 ohm, which restores the match and also lowers the noise of Rf.
 
-**Low range at ff_cold.** With the range resistor centred on tt (4 segments of 180 ohm a side), the low range read 7.5 dB at tt but 9.18 dB at ff_cold (``signoff sim`` of ``sp`` at ff_cold), over the 9 dB limit. The high range spreads from 16.4 to 18.0 dB over the corners, so the low range must sit below the middle of its window at tt. The segments were shortened to 162 ohm, and the low range now reads 7.10 dB at tt and 8.78 dB at ff_cold.
+**Low range at ff_cold.** With the range resistor centred on tt (4 segments of 180 ohm a side), the low range read 7.5 dB at tt but 9.18 dB at ff_cold (``signoff sim`` of ``sp`` at ff_cold), over the 9 dB limit. The high range spreads from 16.4 to 18.0 dB over the corners, so the low range must sit below the middle of its window at tt. The segments were shortened to 162 ohm, and the first cut read 7.10 dB at tt and 8.78 dB at ff_cold. The present length is in the range resistor section.
 
-**Bias PMOS length.** The first bias core used PMOS of L = 1 um. Their Vsg of 1.24 V left ``gate_p`` too low for the K side at ss, 1.7 V, -20 C. They are now L = 0.5 um at 1.25 uA/um.
+**Bias PMOS length.** The first bias core used PMOS of L = 1 um. Their Vsg of 1.24 V left ``gate_p`` too low for the K side at ss, 1.7 V, -20 C. The first cut used L = 0.5 um at 1.25 uA/um. The present mirror is 120/3 um at a density low enough that its Vsg still leaves xcore_nk about 0.3 V at that corner.
 
 **First start-up latch.** The first latch had no capacitors to set its state. Its sense mirror released it early in the ramp, while ``gate_p`` was still near 0 V, and the core stayed dead at tt, -20 C. A plain diode from ``gate_p`` to ``gate_n`` then started every corner, but at ss_cold only at 1.61 V, because the PMOS gate capacitance drags ``gate_p`` up with the ramp. The present latch sets its start state with two small MIM plates.
 
@@ -274,4 +274,4 @@ Design failures
 
 **The start-up fault.** With the injector simply removed, the core still starts by itself at tt, ss_hot and ff_cold, from leakage once the supply stops moving, and stays dead only at ss_cold. A fault that removes the branch would therefore be caught at one corner only. The planted fault wires the injector's drain to vss instead of vdd, a slip that both disables the branch and clamps ``gate_n``, and the ``startup`` row then reads 0.04 to 0.07 mA at all four corners.
 
-**Bench faults.** The noise plot's name in the ``sp`` bench depends on the analyses before it, so a fixed name failed; the bench now steps back from the integrated-noise plot to the spectrum. ngspice's ``if`` compares vectors, not strings, so the ``loop`` bench switches the source in after each case instead of testing the case's name.
+**Bench faults.** The noise plot's name in the ``sp`` bench depends on the analyses before it, so a fixed name failed. The bench now steps back from the integrated-noise plot to the spectrum. ngspice's ``if`` compares vectors, not strings, so the ``loop`` bench switches the source in after each case instead of testing the case's name.

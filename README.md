@@ -36,7 +36,7 @@ The figures below are from `signoff run signoff/ardband_amp.toml`, which simulat
 
 Over 16 mismatch samples at tt, S21 in the high range lies from 16.37 to 16.78 dB, and the output offset, which has no correction, has a standard deviation of 6.8 mV. In the low range the samples lie from 6.48 to 6.96 dB at ss_cold and from 7.98 to 8.43 dB at ff_cold. The planted start-up fault drops the supply current to 0.04 to 0.07 mA at all four corners, and the run catches it. The model's agreement row is open, as `signoff/pending` lists, because the model is not built yet. The stretch goal of 1.6 GHz for the high-range bandwidth, which gates nothing, is missed at ss_hot (1.48 GHz) and ss_cold (1.57 GHz).
 
-The whole amplifier is judged as one drawn top by `signoff run signoff/ardband_amp_layout.toml`. It passes Magic's and KLayout's DRC with no error and matches LVS, and on the whole extracted top the high-range bandwidth is 1.78 GHz at tt, 1.47 GHz at ss_hot and 2.18 GHz at ff_cold (at least 1.2). The top is 316 x 184 um (58,144 um2) with 3.8 pF of extracted wiring capacitance, most of it on the bias nodes. Its planted layout fault, the input stage's feedback resistors returned to the opposite gates, is caught by LVS.
+The whole amplifier is judged as one drawn top by `signoff run signoff/ardband_amp_layout.toml`. It passes Magic's and KLayout's DRC with no error and matches LVS, and on the whole extracted top the high-range bandwidth is 1.78 GHz at tt, 1.47 GHz at ss_hot and 2.18 GHz at ff_cold (at least 1.2). The top is 316 x 184 um (58,144 um2) with 3.8 pF of extracted wiring capacitance, nearly half of it in the bias block. Its planted layout fault, the input stage's feedback resistors returned to the opposite gates, is caught by LVS.
 
 ![layout of the whole amplifier](doc/layout.png)
 
