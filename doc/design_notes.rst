@@ -181,7 +181,7 @@ bias_gm         276.3 x 70        PMOS mirror in three rows of 30 fingers, every
                                   between two dummies. Four 30 x 30 um MIMs.
 ==============  ================  ==============================================================
 
-The ``vbn`` mirror spans the blocks. Its diode sits in the bias block's core row and each tail or sink in its own block's row, 40 to 230 um away, so only their random mismatch is simulated and a gradient across the die is not. Every dummy has all its terminals on its rail, so LVS drops it. Each nfet group has a p-tap ring and each pfet group an n-tap ring. Every port is labelled on metal in each block's top cell and in the top.
+The ``vbn`` mirror spans the blocks. Its diode sits in the bias block's core row and each tail or sink in its own block's row, 40 to 230 um away, so only their random mismatch is simulated and a gradient across the die is not. Every dummy has all its terminals on its rail, so LVS drops it. Two asymmetries remain. The range switch's ten fingers give arm_p six diffusion strips and arm_n five, and in_p carries about 6 fF more wiring capacitance than in_n, because both outer gate buses of the pair are in_p. Each nfet group has a p-tap ring and each pfet group an n-tap ring. Every port is labelled on metal in each block's top cell and in the top.
 
 The pair's gates are contacted at both ends of every finger. The MOSFET generator contacts only one end when L is under 0.26 um, so the input stage adds a poly bar with three contacts at each finger end. The pair was redrawn as 60 fingers of 9 um (540 um as before) so that an exact common centroid exists. The gate resistance worked out from the drawing is about 5.0 ohm on the in_p side, at the limit of 5 ohm, and a little less on the in_n side.
 
