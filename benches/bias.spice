@@ -14,7 +14,7 @@ vdrain drain 0 0.47
 set num_threads=1
 
 * device currents need the schematic's names, so run this bench with --schematic
-save v(vbn) i(vtail) @m.xbias.xdiode_n.msky130_fd_pr__nfet_01v8[id] @m.xbias.xcore_n1.msky130_fd_pr__nfet_01v8[id]
+save i(vtail) @m.xbias.xdiode_n.msky130_fd_pr__nfet_01v8[id] @m.xbias.xcore_n1.msky130_fd_pr__nfet_01v8[id]
 tran 1u 400u
 meas tran core avg @m.xbias.xcore_n1.msky130_fd_pr__nfet_01v8[id] from=380u to=400u
 meas tran diode avg @m.xbias.xdiode_n.msky130_fd_pr__nfet_01v8[id] from=380u to=400u

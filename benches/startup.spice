@@ -19,7 +19,7 @@ vemf2_n emf2_n 0 0
 
 .control
 set num_threads=1
-save i(vsupply) xdut.xbias.start xdut.xbias.gate_n
+save i(vsupply) xdut.xbias.start
 
 * The injector's own current needs the schematic's device names, so it is
 * read only when injector=1 is given with --schematic.

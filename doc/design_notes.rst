@@ -237,7 +237,7 @@ The runs are ``signoff sim signoff/ardband_amp.toml sp --corner tt,ss_hot`` with
 Measurement
 -----------
 
-The eye reduction knows the bit pattern. It samples the output once a bit at 64 phases, finds the latency by correlating the samples with the PRBS7 sequence that ``reduce/prbs7.tcl`` generates, and fails on an inverted output or on a best correlation under 0.5. The inner height is then the lowest one less the highest zero, each sample labelled by its own bit, at the best phase within half a UI of the latency. A wrong bit therefore closes the eye instead of reading as a small height. The ``eye`` bench prints the height, the latency (about 175 ps at tt) and the correlation with the pattern.
+The eye reduction knows the bit pattern. It samples the output once a bit at 64 phases, finds the latency by correlating the samples with the PRBS7 sequence that ``reduce/prbs7.tcl`` generates, and fails on an inverted output or on a best correlation under 0.5. The inner height is then the lowest one less the highest zero, each sample labelled by its own bit, at the best phase within half a UI of the latency. A wrong bit therefore closes the eye instead of reading as a small height. The ``eye`` bench prints the height, the latency (169 ps at tt) and the correlation with the pattern.
 
 The time stamps must resolve a picosecond at 400 us. The tables that the sign-off tool's ngspice writes carry eleven significant digits, which is enough, and a repeated time stamp fails the read.
 

@@ -167,9 +167,8 @@ rect m2 0 $vdd_y1 $width $height
 rect m2contact 0.3 [expr {$vdd_y1 + 0.7}] [expr {$width - 0.3}] [expr {$height - 0.3}]
 
 # tail with two shorted dummy fingers at each end
-set b [place xtail sky130::sky130_fd_pr__nfet_01v8 [expr {$core_x - $tail_half}] [expr {$tail_bottom - 0.13}] \
-    w 20 l 0.5 nf $tail_nf topc 1 botc 0 guard 0]
-puts "tail bbox $b"
+place xtail sky130::sky130_fd_pr__nfet_01v8 [expr {$core_x - $tail_half}] [expr {$tail_bottom - 0.13}] \
+    w 20 l 0.5 nf $tail_nf topc 1 botc 0 guard 0
 proc tail_strip {k} {
     global core_x tail_half tail_pitch
     return [expr {$core_x - $tail_half + 0.145 + $k * $tail_pitch}]
@@ -479,7 +478,6 @@ pin out_n m2 6 [expr {$width - 1.2}] [lindex $out_n_bus 0] $width [lindex $out_n
 pin vbn m3 7 [expr {$vbn_x - 0.5}] 0 [expr {$vbn_x + 0.5}] 1.0
 pin range_lo m3 8 [expr {$range_x - 0.5}] 0 [expr {$range_x + 0.5}] 1.0
 
-puts "gain_stage size $width x $height"
 select top cell
 gds write gain_stage.gds
 quit -noprompt

@@ -129,13 +129,13 @@ proc eye::align {grid signs} {
 proc eye::wrap {j shift} {
     variable phases
     set slip [expr {int(floor(double($j) / $phases))}]
-    list [expr {$j - $slip * $phases}] [expr {(($shift - $slip) % 127 + 127) % 127}]
+    list [expr {$j - $slip * $phases}] [expr {($shift - $slip) % 127}]
 }
 
 # Inner height at the best phase: lowest one less highest zero, with each
 # sample labelled by its own bit. Phases within half a UI of the bit centre
 # that the correlation found are tried.
-proc eye::height {grid bits phase shift} {
+proc eye::height {grid pattern phase shift} {
     variable phases
     set best -Inf
     for {set j [expr {$phase - $phases / 2}]} {$j <= $phase + $phases / 2} {incr j} {
@@ -143,7 +143,7 @@ proc eye::height {grid bits phase shift} {
         set ones {}
         set zeros {}
         foreach {n v} [lindex $grid $k] {
-            if {[lindex $bits [expr {($n + $slipped) % 127}]]} {
+            if {[lindex $pattern [expr {($n + $slipped) % 127}]]} {
                 lappend ones $v
             } else {
                 lappend zeros $v
@@ -185,7 +185,7 @@ proc eye::measure {times values start data ui} {
     # The sample at phase k of bit n carries pattern bit n + shift, which is
     # bit n + offset sent (latency + phase/64) UI earlier, less the half UI
     # from the bit's start to its centre.
-    set delay [expr {(($offset - $shift) % 127 + 127) % 127}]
+    set delay [expr {($offset - $shift) % 127}]
     set latency [expr {$delay + double($phase) / $phases - 0.5}]
     if {$latency < 0} {
         set latency [expr {$latency + 127}]
