@@ -1,20 +1,22 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp power startup loop eye dc
+BENCHES := sp power startup loop eye dc model
 PDK_ROOT ?= /opt/pdk
 BLOCKS := bias_gm input_stage gain_stage output_driver
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test reduce-test signoff layout picture bias crossings sweeps prbs clean
+MODEL := build/model/ardband_amp.osdi
 
-all: layout
+.PHONY: all test reduce-test signoff layout model parameters eye compression picture bias crossings sweeps prbs datasheet clean
+
+all: layout model
 	rm -rf build/signoff/ardband_amp.sim.*
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/ardband_amp.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 	tclsh scripts/results_table.tcl build/signoff/ardband_amp.sim.*/spec/values.csv
 
-test: reduce-test layout signoff
+test: model reduce-test layout signoff
 
 layout: $(BLOCKS:%=build/layout/%.gds) build/layout/ardband_amp.gds
 
@@ -26,6 +28,30 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 build/layout/ardband_amp.gds: layout/ardband_amp.tcl $(BLOCKS:%=build/layout/%.gds)
+
+model: $(MODEL)
+
+$(MODEL): model/ardband_amp.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# fitted parameters of every corner, committed for the model's users, outside CI
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+parameters: $(MODEL) layout
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/ardband_amp.toml model --corner $$corner --samples 0 \
+	    --out build/parameters/$$corner || exit 1; \
+	  cp build/model/parameters/$$corner.spice model/parameters/$$corner.spice || exit 1; \
+	done
+	tclsh model/sweep.tcl fit
+
+# through the model at the committed parameters, outside CI
+eye: $(MODEL)
+	tclsh model/sweep.tcl eye
+
+compression: $(MODEL)
+	tclsh model/sweep.tcl compression
 
 reduce-test:
 	tclsh tests/all.tcl
@@ -65,6 +91,16 @@ bias:
 PYTHON_EXE ?= python3
 picture: build/layout/ardband_amp.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/layout.png 800
+
+# datasheet tables and plots from the extracted layout, outside CI
+# every deck loads the model's osdi, so it is built first
+# parameters, eye and compression make the model's tables and the eye
+# plot's waveforms, in that order
+JOBS ?= 3
+datasheet: layout model parameters eye compression
+	command -v gnuplot > /dev/null || { apt-get update && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
+	tclsh scripts/datasheet.tcl -j $(JOBS)
 
 sweeps:
 	mkdir -p build/sweeps

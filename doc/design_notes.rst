@@ -234,12 +234,25 @@ NF at 500 MHz            ss_hot         5.76 dB         5.72 dB         5.72 dB
 
 The runs are ``signoff sim signoff/ardband_amp.toml sp --corner tt,ss_hot`` with and without ``--schematic``, and ``signoff sim signoff/ardband_amp_layout.toml sp --corner tt,ss_hot`` for the whole extracted top. Every binding row still holds. The bandwidth stretch goal of 1.6 GHz in the high range is missed at ss_hot (1.48 GHz) and at ss_cold (1.57 GHz).
 
+Model
+-----
+
+The Verilog-A model (``model/ardband_amp.va``) has, per range, a gain with two real poles and a zero on internal nodes, R and C ports on each pin, a tanh limit on the differential drive, white and flicker input noise, and the supply current. The fit in ``model/fit.tcl`` takes the ports from S11 and S22 with the bench's coupling capacitors and pad removed, divides S21 by the model's own port dividers, and fits what remains in log magnitude and phase by Levenberg-Marquardt, once with the zero in each half-plane. At every corner the best fit puts both poles together, which is the limit of the real-pole form, and the zero in the right half-plane (at tt, 2.56 GHz and -6.26 GHz in the high range, 3.68 GHz and -10.6 GHz in the low range). The zero stands for about 10 degrees of excess phase at 1 GHz that no left-half-plane zero can give.
+
+The agreement below is from ``make parameters``, the ``model`` bench at each corner, as model less transistors.
+
+.. include:: tables/model_fit.rst
+
+The model's eye at tt reads 16.28 dB against 16.36 dB on the transistors, with a latency of 200 ps against 169 ps. The model's mean group delay in the high range is 5 ps longer than the transistors' (155.8 against 150.9 ps), and the rest of the latency difference has not been traced. The model's limit sits after its poles, where the transistors' sits in the input stage, so the two agree on a 100 MHz tone by construction but may differ on fast edges at large amplitude.
+
+The low range's output P1dB is -20.1 to -17.8 dBm over the corners, against the stretch goal of 0 dBm and the plan's -13 dBm. The input stage compresses first, at -23 to -26 dBm of available power in both ranges (the same input level in both), so the gain pair's tail, which the plan held responsible, is not the limit. Reaching 0 dBm at the output of the low range would need the input stage to take about 24 dB more input, far beyond what its 6.5 mA tail and 0.5 V load drop allow within the 45 mW budget.
+
 Measurement
 -----------
 
 The eye reduction knows the bit pattern. It samples the output once a bit at 64 phases, finds the latency by correlating the samples with the PRBS7 sequence that ``reduce/prbs7.tcl`` generates, and fails on an inverted output or on a best correlation under 0.5. The inner height is then the lowest one less the highest zero, each sample labelled by its own bit, at the best phase within half a UI of the latency. A wrong bit therefore closes the eye instead of reading as a small height. The ``eye`` bench prints the height, the latency (169 ps at tt) and the correlation with the pattern.
 
-The time stamps must resolve a picosecond at 400 us. The tables that the sign-off tool's ngspice writes carry eleven significant digits, which is enough, and a repeated time stamp fails the read.
+The time stamps must resolve a picosecond at 400 us. The eye bench sets ngspice's ``numdgt`` to 15, and a repeated time stamp fails the read.
 
 Design failures
 ---------------
@@ -275,3 +288,19 @@ Design failures
 **The start-up fault.** With the injector simply removed, the core still starts by itself at tt, ss_hot and ff_cold, from leakage once the supply stops moving, and stays dead only at ss_cold. A fault that removes the branch would therefore be caught at one corner only. The planted fault wires the injector's drain to vss instead of vdd, a slip that both disables the branch and clamps ``gate_n``, and the ``startup`` row then reads 0.04 to 0.07 mA at all four corners.
 
 **Bench faults.** The noise plot's name in the ``sp`` bench depends on the analyses before it, so a fixed name failed. The bench now steps back from the integrated-noise plot to the spectrum. ngspice's ``if`` compares vectors, not strings, so the ``loop`` bench switches the source in after each case instead of testing the case's name.
+
+**Supply power over temperature.** The ``make datasheet`` sweep of the ``power`` bench at tt reads 34.7 mW at -20 C, 38.7 mW at 27 C and 45.1 mW at 105 C, in both ranges. The 45 mW limit applies at tt and 27 C only, so no row fails, but the margin is gone at the hot end.
+
+**Gain over temperature at ff.** The same sweep of ``sp`` at ff, 1.9 V, R and C low reads 18.05, 17.09 and 15.93 dB in the high range at -20, 27 and 105 C, against 16.91 to 16.45 dB at tt. The cause has not been traced, and no locked corner combines ff with a high temperature.
+
+**Pad capacitance in the fit.** The first model fit took the output pad as 200 pF instead of 200 fF. The divided S21 then rose by 30 dB across the band, and the fit returned a zero at 30 MHz with an error of 0.6 dB. The constant was corrected, and the fit's tests now build their data from known ports, so a wrong bench constant shows up as a port that is not recovered.
+
+**Minimum-phase fit.** With the zero held in the left half-plane, fitting magnitude and phase with equal weight left 0.40 dB of S21 error at tt in the high range, because the fit traded the low-frequency gain against the phase near 2 GHz. Fitting magnitude alone brought the error to 0.04 dB but left 10 degrees of phase error at 1 GHz. The fit now tries the zero in both half-planes, and the right half-plane zero follows both (0.09 dB, 2 degrees at 1 GHz).
+
+**Compression run time.** The first compression deck stepped at 10 ps over 60 ns for each of 21 levels, which took 17 minutes at tt on the extracted leaves. A 200 ps step over 30 ns (one period to settle, two to read) takes about 40 s and moves the 1 dB point by 0.01 dB. The model bench then runs in about 55 s a corner.
+
+**Eye time stamps through the model.** The model takes sub-picosecond steps on the PRBS edges, and ngspice's default of nine digits in ``wrdata`` wrote two equal time stamps at 400 us, which the eye reduction refused. The eye bench now sets ``numdgt`` to 15.
+
+**Finding a slip that the model cannot follow.** The model is fitted at each corner from the very circuit it is compared with, so a slip that only moves a pole, a gain or a port is followed and does not fail the row. Scratch runs of ``sp`` on the schematic at tt, high range, with the fit's S21 error read from each, left these slips within the 0.5 dB limit or too close to it: a 22 x 22 um MIM from each follower source to vss (0.10 dB), a 30 x 30 um one (0.15 dB), a 22 x 22 um MIM across each Rf (0.19 dB), a 30 x 30 um MIM in series with one of the two Rf segments a side (0.35 dB) or a 10 x 10 um one (0.08 dB), one 30 x 30 um MIM on one side of d1 (0.32 dB) or of d2 (0.40 dB), two on out_p (0.02 dB), two on one follower source (0.09 dB), two on one side of d2 (0.58 dB) and two on one side of d1 (0.69 dB, 0.80 dB in the low range). A MIM in series with one, two or three of the four back-termination segments a side read 0.38, 0.77 and 2.05 dB, but needs a new device in the driver's drawing. Four MIMs from d1_p to vss, a decoupling slip at the top level, load one side of the input stage only, so the two sides roll off apart and the differential response gets a shelf that two poles and a zero cannot follow. On the extracted leaves the row then reads 1.04 to 1.27 dB at the four corners, and this is the planted model fault.
+
+**Low-range compression against the plan.** The plan expected the gain pair's tail to set the low range's P1dB near -13 dBm. The transistor runs put the input stage's limit first, at the same input level in both ranges, and the output P1dB of the low range at -18.5 dBm at tt.

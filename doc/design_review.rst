@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who worked concrete cases through it by hand. A second reading of the plan and the specification added two cases. Each finding below is stated in the project's terms, with its severity, the fix, and the test or run that covers it now. Figures in rows 1 to 14 are from the first cut's schematics, and those in rows 15 to 18 from the extracted leaves, each from ``signoff run signoff/ardband_amp.toml`` unless another run is named.
+The plan was reviewed before any design work, by reviewers who worked concrete cases through it by hand. A second reading of the plan and the specification added two cases. Each finding below is stated in the project's terms, with its severity, the fix, and the test or run that covers it now. Figures in rows 1 to 14 are from the first cut's schematics, and those in rows 15 to 22 from the extracted leaves, each from ``signoff run signoff/ardband_amp.toml`` unless another run is named.
 
 First review
 ------------
@@ -133,3 +133,40 @@ The landed first cut was run from a clean clone and its netlists and data were r
      - serious
      - Every pair finger is contacted at both ends, with 60 fingers of 9 um. The drawing gives 4.8 ohm a side.
      - Estimate and its NF cost (0.21 dB at ss_hot, from ``sp`` on a scratch copy with 4.8 ohm added) in the design notes.
+
+Review of the model
+-------------------
+
+The model and its bench were read against the extracted amplifier at every corner. The fit's agreement, from ``make parameters``, is below, as model less transistors.
+
+.. include:: tables/model_fit.rst
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - 19
+     - Two real poles and a left-half-plane zero cannot give the extracted amplifier's excess phase. Fitting magnitude and phase leaves 0.40 dB of S21 error at tt, and fitting magnitude alone leaves 10 degrees of phase error at 1 GHz.
+     - serious
+     - The fit tries the zero in both half-planes and keeps the better one. A right-half-plane zero follows both (0.10 dB at worst over the corners).
+     - ``tests/fit.test`` recovers gain, poles and zero in either half-plane within 1 %. Row model_s21 at every corner.
+   * - 20
+     - The model is fitted from the circuit that it is compared with, so a slip that only moves a pole, a gain or a port is followed, and a fault aimed at the model row must change the response's shape. Of fifteen candidate slips tried on the schematic at tt, ten stayed under 0.5 dB.
+     - serious
+     - The planted fault wires four MIM decoupling units from d1_p to vss at the top level, which gives the differential response a shelf.
+     - Fault ``decoupling_on_signal``, caught by row model_s21 at 1.04 to 1.27 dB at the four corners. ``tests/fit.test`` shows that a notch is reported by the fit's error.
+   * - 21
+     - The low range's output P1dB is set by the input stage, not by the gain pair's tail as row 12 assumed, and reads -20.1 to -17.8 dBm, not about -13 dBm.
+     - minor
+     - None within the power budget. The stretch row stays printed and the miss is listed in ``signoff/pending``.
+     - Row p1db_lo (stretch) and ``make compression``.
+   * - 22
+     - A compression sweep at 10 ps steps took 17 minutes a range on the extracted leaves, which would have put the model bench far over its two minutes.
+     - serious
+     - 200 ps steps over one settling and two read periods, 0.01 dB from the fine run.
+     - ``model`` bench, about 55 s a corner. ``tests/compression.test`` holds the reduction to 0.1 dB on a known tanh.

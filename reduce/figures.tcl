@@ -78,6 +78,48 @@ proc reduce::figure {name script} {
     puts stdout [format "%s = %.6g" $name $value]
 }
 
+# curves for plots
+# A file is written whole or not at all, so a plot never draws a stale or cut
+# curve, and a failure counts as an undecided figure does.
+proc reduce::curves {path columns script} {
+    variable failures
+    set program [program]
+    file delete -force $path
+    if {[catch {uplevel 1 $script} rows]} {
+        puts stderr "$program: [file tail $path] not written: $rows"
+        incr failures
+        return
+    }
+
+    set lines [list "# [join $columns { }]"]
+    foreach row $rows {
+        if {[llength $row] != [llength $columns]} {
+            puts stderr "$program: [file tail $path] not written: a row of [llength $row] values for [llength $columns] columns"
+            incr failures
+            return
+        }
+        foreach value $row {
+            if {![finite $value]} {
+                puts stderr "$program: [file tail $path] not written: '$value' is not a finite number"
+                incr failures
+                return
+            }
+        }
+        lappend lines [join [lmap value $row {format %.6g $value}] { }]
+    }
+
+    if {[catch {
+        set channel [open $path.part w]
+        puts $channel [join $lines \n]
+        close $channel
+        file rename -force $path.part $path
+    } message]} {
+        puts stderr "$program: [file tail $path] not written: $message"
+        file delete -force $path.part
+        incr failures
+    }
+}
+
 # Any error outside a figure, such as an unreadable input, ends the run with
 # no further figure printed.
 proc reduce::run {script} {

@@ -90,8 +90,9 @@ proc sp::bandwidth {frequency s21} {
         [lindex $frequency end]]
 }
 
-proc sp::s11_max {frequency s11} {
-    table::maximum [table::band $frequency [decibels $s11] 10e6 1e9]
+# largest |S11| or |S22| from 10 MHz to 1 GHz
+proc sp::reflection_max {frequency s} {
+    table::maximum [table::band $frequency [decibels $s] 10e6 1e9]
 }
 
 proc sp::noise_figure {frequency gain noise_frequency noise at} {
@@ -106,6 +107,19 @@ proc sp::noise_figure {frequency gain noise_frequency noise at} {
     set source [expr {4.0 * $boltzmann * $reference_temperature * $reference_resistance
                       * $voltage_gain * $voltage_gain}]
     expr {10.0 * log10(1.0 + $density * $density / $source)}
+}
+
+# at the band edges and at every noise point between them
+proc sp::noise_figure_max {frequency gain noise_frequency noise low high} {
+    set slack $::table::slack
+    set points [list $low]
+    foreach f $noise_frequency {
+        if {$f > $low * (1 + $slack) && $f < $high * (1 - $slack)} {
+            lappend points $f
+        }
+    }
+    lappend points $high
+    table::maximum [lmap f $points {noise_figure $frequency $gain $noise_frequency $noise $f}]
 }
 
 # -d(phase)/d(omega) at every grid point, three-point on the uneven grid
@@ -176,6 +190,27 @@ proc sp::k_min {frequency s11 s21 s12 s22} {
     table::minimum [table::band $frequency $k 10e6 10e9]
 }
 
+proc sp::degrees {radians} {
+    expr {$radians * 180.0 / acos(-1)}
+}
+
+# S21 phase unwrapped from the lowest frequency
+proc sp::write_curves {directory data} {
+    dict with data {}
+    reduce::curves [file join $directory sp_curves.txt] \
+        {frequency_hz s21_db s21_phase_deg s11_db s22_db group_delay_ps} {
+        lmap f $frequency a [decibels $s21] phase [complex::unwrap $s21] b [decibels $s11] \
+                c [decibels $s22] delay [group_delay $frequency $s21] {
+            list $f $a [degrees $phase] $b $c [expr {$delay * 1e12}]
+        }
+    }
+    reduce::curves [file join $directory sp_nf.txt] {frequency_hz nf_db} {
+        lmap f $noise_frequency {
+            list $f [noise_figure $frequency $gain $noise_frequency $noise $f]
+        }
+    }
+}
+
 proc sp::main {arguments} {
     set options [reduce::options $arguments {dir {}}]
     set data [load [dict get $options dir]]
@@ -184,10 +219,15 @@ proc sp::main {arguments} {
 
     reduce::figure s21_100m_db {s21_db $frequency $s21 100e6}
     reduce::figure bw3db_ghz {bandwidth $frequency $s21}
-    reduce::figure s11_max_db {s11_max $frequency $s11}
+    reduce::figure s11_max_db {reflection_max $frequency $s11}
+    reduce::figure s22_max_db {reflection_max $frequency $s22}
     reduce::figure nf_500m_db {noise_figure $frequency $gain $noise_frequency $noise 500e6}
+    reduce::figure nf_max_db {noise_figure_max $frequency $gain $noise_frequency $noise 100e6 1e9}
+    reduce::figure gd_mean_ps {expr {[mean_delay $frequency $s21 50e6 1e9] * 1e12}}
     reduce::figure gd_var_ps {delay_spread $frequency $s21}
     reduce::figure k_min {k_min $frequency $s11 $s21 $s12 $s22}
+
+    write_curves [dict get $options dir] $data
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -46,7 +46,7 @@ set single [reduce_folder [reference single]]
 
 test sp-1.1 {single pole: every figure printed, and nothing else} -body {
     list [dict get $single status] [lsort [dict keys [synthetic::figures $single]]]
-} -result {0 {bw3db_ghz gd_var_ps k_min nf_500m_db s11_max_db s21_100m_db}}
+} -result {0 {bw3db_ghz gd_mean_ps gd_var_ps k_min nf_500m_db nf_max_db s11_max_db s21_100m_db s22_max_db}}
 
 test sp-1.2 {single pole: S21 at 100 MHz} -body {
     set expected [expr {20.0 * log10(5.0) - 10.0 * log10(1.0 + (1e8 / $pole) ** 2)}]
@@ -74,6 +74,11 @@ test sp-1.6 {single pole: noise figure with the gain interpolated at 500 MHz} -b
     set gain [expr {2.5 / sqrt(1.0 + (5e8 / $pole) ** 2)}]
     set expected [expr {10.0 * log10(1.0 + 9e-18 / (4.0 * 1.380649e-23 * 290.0 * 100.0 * $gain ** 2))}]
     synthetic::close_to [figure $single nf_500m_db] $expected 0.005
+} -result 1
+
+test sp-1.7 {single pole: mean group delay from 50 MHz to 1 GHz} -body {
+    set expected [expr {(atan(1e9 / $pole) - atan(5e7 / $pole)) / (2.0 * $pi * (1e9 - 5e7)) * 1e12}]
+    synthetic::close_to [figure $single gd_mean_ps] $expected [expr {0.002 * $expected}]
 } -result 1
 
 test sp-2.1 {a conjugated S21 fails with no figure printed} -body {
@@ -157,6 +162,28 @@ test sp-4.2 {S11 maximum late in the band} -body {
         {6.30957344480193e8 -25 0} {7.94328234724281e8 -12 0} {1e9 -25 0} {1.99526231496888e9 -3 0} {2e10 -25 0}}
 } -result -12
 
+test sp-4.3 {S22 maximum in band, above a larger peak out of band} -body {
+    set s22 [synthetic::shaped $grid {{1e6 -25 0} {3.16227766016838e8 -25 0} {3.98107170553497e8 -9 0}
+        {5.01187233627272e8 -25 0} {1.99526231496888e9 -25 0} {2.51188643150958e9 -2 0} {2e10 -25 0}}]
+    figure [reduce_folder [reference s22_known s22 $s22]] s22_max_db
+} -result -9
+
+# one port near -8 dB in band and the other flat, each way round
+proc reflection_case {name s11 s22} {
+    set figures [synthetic::figures [reduce_folder [reference $name s11 $s11 s22 $s22]]]
+    lmap figure {s11_max_db s22_max_db} {format %.4f [dict get $figures $figure]}
+}
+
+set peak [synthetic::shaped $grid {{1e6 -30 0} {1e8 -30 0} {1.25892541179417e8 -8 0} {1.58489319246111e8 -30 0} {2e10 -30 0}}]
+
+test sp-4.4 {S22 larger than S11 is read from the reverse drive} -body {
+    reflection_case s22_larger [synthetic::constant $grid {0.1 0.0}] $peak
+} -result {-20.0000 -8.0000}
+
+test sp-4.5 {S11 larger than S22 is read from the forward drive} -body {
+    reflection_case s11_larger $peak [synthetic::constant $grid {0.1 0.0}]
+} -result {-8.0000 -20.0000}
+
 # K with S12 S21 kept real, S21 = 2 e^(-jwt) and S12 = |S12| e^(+jwt)
 proc k_case {name s12_magnitude} {
     global grid
@@ -228,6 +255,37 @@ test sp-7.1 {noise figure of a flat gain of 5 with 3 nV/rtHz at its output} -bod
     synthetic::close_to [figure $result nf_500m_db] 2.7855 0.0005
 } -result 1
 
+# noise of 3 nV/rtHz behind a flat gain of 5, with three peaks on the noise grid
+proc noise_peaks {name peaks} {
+    global grid
+    set noise_grid [synthetic::grid 1e6 2e10 10]
+    set noise [lmap f $noise_grid {
+        set density 3e-9
+        foreach {at value} $peaks {
+            if {abs($f - $at) < 1e-6 * $at} {
+                set density $value
+            }
+        }
+        set density
+    }]
+    set s21 [lmap s [synthetic::delay $grid 100e-12] {complex::scale $s 5.0}]
+    reduce_folder [reference $name s21 $s21 noise_grid $noise_grid noise $noise]
+}
+
+proc flat_noise_figure {density} {
+    expr {10.0 * log10(1.0 + $density ** 2 / (4.0 * 1.380649e-23 * 290.0 * 100.0 * 2.5 ** 2))}
+}
+
+test sp-7.2 {noise figure maximum in band, between larger peaks out of band} -body {
+    set result [noise_peaks nf_inside {5.01187233627272e7 20e-9 3.98107170553497e8 6e-9 1.99526231496888e9 20e-9}]
+    synthetic::close_to [figure $result nf_max_db] [flat_noise_figure 6e-9] 0.0005
+} -result 1
+
+test sp-7.3 {noise figure maximum at the 100 MHz band edge} -body {
+    set result [noise_peaks nf_edge {1e8 6e-9 5.01187233627272e7 20e-9}]
+    synthetic::close_to [figure $result nf_max_db] [flat_noise_figure 6e-9] 0.0005
+} -result 1
+
 test sp-8.1 {data ending at 5 GHz: no k_min, the rest printed, exit non-zero} -body {
     set short [synthetic::grid 1e6 5e9 50]
     set result [reduce_folder [reference short_top grid $short \
@@ -235,15 +293,15 @@ test sp-8.1 {data ending at 5 GHz: no k_min, the rest printed, exit non-zero} -b
         s12 [synthetic::constant $short {0.001 0.0}] s22 [synthetic::constant $short {0.1 0.0}]]]
     list [expr {[dict get $result status] != 0}] [lsort [dict keys [synthetic::figures $result]]] \
         [string match "*k_min not decided*outside the data*" [dict get $result stderr]]
-} -result {1 {bw3db_ghz gd_var_ps nf_500m_db s11_max_db s21_100m_db} 1}
+} -result {1 {bw3db_ghz gd_mean_ps gd_var_ps nf_500m_db nf_max_db s11_max_db s21_100m_db s22_max_db} 1}
 
-test sp-8.2 {data starting at 20 MHz: no s11_max_db and no k_min} -body {
+test sp-8.2 {data starting at 20 MHz: no s11_max_db, s22_max_db or k_min} -body {
     set late [synthetic::grid 2e7 2e10 50]
     set result [reduce_folder [reference late_start grid $late \
         s11 [synthetic::constant $late {0.1 0.0}] s21 [synthetic::pole $late 5.0 1.5e9] \
         s12 [synthetic::constant $late {0.001 0.0}] s22 [synthetic::constant $late {0.1 0.0}]]]
     list [expr {[dict get $result status] != 0}] [lsort [dict keys [synthetic::figures $result]]]
-} -result {1 {bw3db_ghz gd_var_ps nf_500m_db s21_100m_db}}
+} -result {1 {bw3db_ghz gd_mean_ps gd_var_ps nf_500m_db nf_max_db s21_100m_db}}
 
 test sp-8.3 {a gain that never falls 3 dB leaves the bandwidth undecided} -body {
     set s21 [lmap s [synthetic::delay $grid 100e-12] {complex::scale $s 5.0}]
@@ -252,12 +310,22 @@ test sp-8.3 {a gain that never falls 3 dB leaves the bandwidth undecided} -body 
         [string match "*bw3db_ghz not decided*" [dict get $result stderr]]
 } -result {1 0 1}
 
-test sp-8.4 {noise data ending below 500 MHz leave NF undecided} -body {
+test sp-8.4 {noise data ending below 500 MHz leave both NF figures undecided} -body {
     set noise_grid [synthetic::grid 1e6 4e8 10]
     set result [reduce_folder [reference noise_short noise_grid $noise_grid \
         noise [synthetic::constant $noise_grid 3e-9]]]
-    list [expr {[dict get $result status] != 0}] [dict exists [synthetic::figures $result] nf_500m_db]
-} -result {1 0}
+    list [expr {[dict get $result status] != 0}] [dict exists [synthetic::figures $result] nf_500m_db] \
+        [dict exists [synthetic::figures $result] nf_max_db]
+} -result {1 0 0}
+
+test sp-8.5 {noise data starting above 100 MHz leave the NF maximum undecided} -body {
+    set noise_grid [synthetic::grid 2e8 2e10 10]
+    set result [reduce_folder [reference noise_late noise_grid $noise_grid \
+        noise [synthetic::constant $noise_grid 3e-9]]]
+    list [expr {[dict get $result status] != 0}] [dict exists [synthetic::figures $result] nf_500m_db] \
+        [dict exists [synthetic::figures $result] nf_max_db] \
+        [string match "*nf_max_db not decided*outside the data*" [dict get $result stderr]]
+} -result {1 1 0 1}
 
 test sp-9.1 {SIGNOFF_DIR names the run folder, and --dir overrides it} -body {
     set env(SIGNOFF_DIR) [reference environment]
@@ -274,6 +342,64 @@ test sp-9.2 {an unknown argument fails} -body {
     set result [synthetic::run sp.tcl --dir [reference arguments] --corner tt]
     list [expr {[dict get $result status] != 0}] [dict get $result stdout]
 } -result {1 {}}
+
+# curves for plots, from a reduced folder
+proc curves {directory name} {
+    reduce_folder $directory
+    set channel [open [file join $directory $name] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    list [lindex $lines 0] [lmap line [lrange $lines 1 end] {regexp -all -inline {\S+} $line}]
+}
+
+proc row_at {rows f} {
+    foreach row $rows {
+        if {abs([lindex $row 0] - $f) < 1e-5 * $f} {
+            return $row
+        }
+    }
+    error "no row at $f Hz"
+}
+
+test sp-10.1 {single pole: curves file header and one row per frequency} -body {
+    lassign [curves [reference curves_single] sp_curves.txt] header rows
+    list $header [expr {[llength $rows] == [llength $grid]}] [lsort -unique [lmap row $rows {llength $row}]]
+} -result {{# frequency_hz s21_db s21_phase_deg s11_db s22_db group_delay_ps} 1 6}
+
+test sp-10.2 {single pole: curves at 100 MHz} -body {
+    set s22 [synthetic::constant $grid {0.05 0.0}]
+    lassign [curves [reference curves_values s22 $s22] sp_curves.txt] header rows
+    lassign [row_at $rows 1e8] f s21_db phase s11_db s22_db delay
+    list [synthetic::close_to $s21_db [expr {20.0 * log10(5.0 / sqrt(1.0 + (1e8 / $pole) ** 2))}] 1e-4] \
+        [synthetic::close_to $phase [expr {-atan(1e8 / $pole) * 180.0 / $pi}] 1e-4] \
+        [synthetic::close_to $s11_db -20.0 1e-4] [synthetic::close_to $s22_db [expr {20.0 * log10(0.05)}] 1e-4] \
+        [synthetic::close_to $delay [expr {[pole_delay 1e8] * 1e12}] [expr {0.001 * $tau * 1e12}]]
+} -result {1 1 1 1 1}
+
+test sp-10.3 {S21 phase is unwrapped past -180 degrees} -body {
+    lassign [curves [reference curves_delay s21 [synthetic::delay $grid 100e-12]] sp_curves.txt] header rows
+    synthetic::close_to [lindex [row_at $rows 1e10] 2] -360.0 0.001
+} -result 1
+
+test sp-10.4 {noise figure file on the noise grid} -body {
+    set s21 [lmap s [synthetic::delay $grid 100e-12] {complex::scale $s 5.0}]
+    lassign [curves [reference curves_noise s21 $s21] sp_nf.txt] header rows
+    list $header [llength $rows] [lsort -unique [lmap row $rows {format %.4f [lindex $row 1]}]]
+} -result {{# frequency_hz nf_db} 44 2.7855}
+
+test sp-10.5 {a noise grid outside the S-parameter grid writes no NF file and fails} -body {
+    set late [synthetic::grid 2e7 2e10 50]
+    set directory [reference curves_late grid $late \
+        s11 [synthetic::constant $late {0.1 0.0}] s21 [synthetic::pole $late 5.0 1.5e9] \
+        s12 [synthetic::constant $late {0.001 0.0}] s22 [synthetic::constant $late {0.1 0.0}]]
+    set channel [open [file join $directory sp_nf.txt] w]
+    puts $channel "# stale"
+    close $channel
+    set result [reduce_folder $directory]
+    list [expr {[dict get $result status] != 0}] [file exists [file join $directory sp_nf.txt]] \
+        [file exists [file join $directory sp_curves.txt]] \
+        [string match "*sp_nf.txt not written*" [dict get $result stderr]]
+} -result {1 0 1 1}
 
 synthetic::cleanup
 cleanupTests

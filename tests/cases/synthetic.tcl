@@ -143,6 +143,31 @@ proc synthetic::loop_file {path grid gain} {
         vx_i complex $vx_i ip_i complex $ip_i]
 }
 
+# compression_N files of a memoryless transfer from the emf ed to vout, one
+# for each available power in levels (dBm), as the compression deck writes
+# them. samples and periods may be fractional, to make broken windows.
+proc synthetic::compression_files {directory levels transfer {samples 50} {periods 2} {frequency 100e6} {start 10e-9}} {
+    variable pi
+    set step [expr {1.0 / ($frequency * $samples)}]
+    set count [expr {round($periods * $samples) + 1}]
+    set index 0
+    foreach level $levels {
+        set amplitude [expr {sqrt(8.0 * 100.0 * 1e-3 * 10.0 ** ($level / 10.0))}]
+        set time {}
+        set ed {}
+        set vout {}
+        for {set i 0} {$i < $count} {incr i} {
+            set t [expr {$start + $i * $step}]
+            set emf [expr {$amplitude * sin(2.0 * $pi * $frequency * $t)}]
+            lappend time $t
+            lappend ed $emf
+            lappend vout [{*}$transfer $emf]
+        }
+        write [file join $directory compression_$index] time $time [list ed real $ed vout real $vout]
+        incr index
+    }
+}
+
 # a product script run as the sign-off tool runs it, giving status, stdout and stderr
 proc synthetic::run {script args} {
     variable root

@@ -1,0 +1,93 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ardband_amp(vdd, vss, in_p, in_n, out_p, out_n, range_lo);
+    inout vdd, vss, in_p, in_n, out_p, out_n;
+    input range_lo;
+    electrical vdd, vss, in_p, in_n, out_p, out_n, range_lo;
+    electrical input_noisy, pole1, pole2;
+
+    // high range
+    parameter real gain_hi = 6.7 from (0:inf);
+    parameter real pole1_hi = 2e9 from (0:inf);
+    parameter real pole2_hi = 6e9 from (0:inf);
+    parameter real zero_hi = 20e9 from (-inf:inf) exclude 0;
+    parameter real rin_hi = 50 from (0:inf);
+    parameter real cin_hi = 0.3e-12 from [0:inf);
+    parameter real rout_hi = 50 from (0:inf);
+    parameter real cout_hi = 0.1e-12 from [0:inf);
+    parameter real swing_hi = 0.5 from (0:inf);
+    parameter real noise_white_hi = 1e-18 from [0:inf);
+    parameter real noise_flicker_hi = 0 from [0:inf);
+    parameter real noise_exponent_hi = 1 from (0:inf);
+    parameter real supply_current_hi = 20e-3 from [0:inf);
+
+    // low range
+    parameter real gain_lo = 2.1 from (0:inf);
+    parameter real pole1_lo = 3e9 from (0:inf);
+    parameter real pole2_lo = 8e9 from (0:inf);
+    parameter real zero_lo = 20e9 from (-inf:inf) exclude 0;
+    parameter real rin_lo = 50 from (0:inf);
+    parameter real cin_lo = 0.3e-12 from [0:inf);
+    parameter real rout_lo = 50 from (0:inf);
+    parameter real cout_lo = 0.1e-12 from [0:inf);
+    parameter real swing_lo = 0.5 from (0:inf);
+    parameter real noise_white_lo = 1e-18 from [0:inf);
+    parameter real noise_flicker_lo = 0 from [0:inf);
+    parameter real noise_exponent_lo = 1 from (0:inf);
+    parameter real supply_current_lo = 20e-3 from [0:inf);
+
+    // common to both ranges
+    parameter real input_common = 0.9;
+    parameter real output_common = 0.9;
+    parameter real range_width = 0.05 from (0:inf);
+
+    real select, gain, pole1_frequency, pole2_frequency, zero_frequency;
+    real rin, cin, rout, cout, swing, noise_white, noise_flicker, noise_exponent, supply_current;
+    real drive;
+
+    analog begin
+        // range_lo is a level, read against half the supply
+        select = 0.5 * (1.0 + tanh((V(range_lo, vss) - 0.5 * V(vdd, vss)) / range_width));
+
+        gain = gain_hi + select * (gain_lo - gain_hi);
+        pole1_frequency = pole1_hi + select * (pole1_lo - pole1_hi);
+        pole2_frequency = pole2_hi + select * (pole2_lo - pole2_hi);
+        zero_frequency = zero_hi + select * (zero_lo - zero_hi);
+        rin = rin_hi + select * (rin_lo - rin_hi);
+        cin = cin_hi + select * (cin_lo - cin_hi);
+        rout = rout_hi + select * (rout_lo - rout_hi);
+        cout = cout_hi + select * (cout_lo - cout_hi);
+        swing = swing_hi + select * (swing_lo - swing_hi);
+        noise_white = noise_white_hi + select * (noise_white_lo - noise_white_hi);
+        noise_flicker = noise_flicker_hi + select * (noise_flicker_lo - noise_flicker_hi);
+        noise_exponent = noise_exponent_hi + select * (noise_exponent_lo - noise_exponent_hi);
+        supply_current = supply_current_hi + select * (supply_current_lo - supply_current_hi);
+
+        // input port, each side
+        I(in_p, vss) <+ (V(in_p, vss) - input_common) / rin + cin * ddt(V(in_p, vss));
+        I(in_n, vss) <+ (V(in_n, vss) - input_common) / rin + cin * ddt(V(in_n, vss));
+
+        // input-referred noise on a unit-resistance node
+        I(input_noisy) <+ V(input_noisy) - V(in_p, in_n);
+        I(input_noisy) <+ white_noise(noise_white, "white");
+        I(input_noisy) <+ flicker_noise(noise_flicker, noise_exponent, "flicker");
+
+        // gain, first pole and the zero
+        I(pole1) <+ V(pole1) - gain * (V(input_noisy) + ddt(V(input_noisy)) / (`M_TWO_PI * zero_frequency));
+        I(pole1) <+ ddt(V(pole1)) / (`M_TWO_PI * pole1_frequency);
+
+        // second pole
+        I(pole2) <+ V(pole2) - V(pole1);
+        I(pole2) <+ ddt(V(pole2)) / (`M_TWO_PI * pole2_frequency);
+
+        // soft limit of the differential output drive
+        drive = swing * tanh(V(pole2) / swing);
+
+        // output port, each side, as a Thevenin source
+        I(out_p, vss) <+ (V(out_p, vss) - output_common - 0.5 * drive) / rout + cout * ddt(V(out_p, vss));
+        I(out_n, vss) <+ (V(out_n, vss) - output_common + 0.5 * drive) / rout + cout * ddt(V(out_n, vss));
+
+        I(vdd, vss) <+ supply_current;
+    end
+endmodule

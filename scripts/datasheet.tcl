@@ -1,0 +1,545 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# the model eye's timing and folders, and the wrdata reader
+source model/sweep.tcl
+
+set config signoff/ardband_amp.toml
+set out build/datasheet
+set temperatures {-20 27 105}
+set ranges {0 high 1 low}
+set plots {s21 reflection noise_figure group_delay eye}
+set jobs 3
+
+# A sweep of temp replaces the corner's own temperature, so ss_hot and
+# ss_cold would give the same runs. One corner a process and supply.
+set corners {tt ss_hot ff_cold}
+
+# model eye waveforms drawn, as corner.range.millivolts
+set eyes {tt.hi.40 tt.hi.100 tt.lo.40 tt.lo.100}
+
+proc fail {message} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
+
+foreach {option value} $argv {
+    switch -- $option {
+        -j {
+            if {![string is integer -strict $value] || $value < 1} {
+                fail "-j takes a number of cores, not '$value'"
+            }
+            set jobs $value
+        }
+        default {
+            fail "unknown argument $option (usage: tclsh scripts/datasheet.tcl ?-j cores?)"
+        }
+    }
+}
+if {[llength $argv] % 2} {
+    fail "-j needs a value"
+}
+
+proc slurp {path} {
+    if {![file exists $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# runs
+# A run outside the rows' own conditions may miss a limit, and signoff sim then
+# exits 1. That is a figure for the datasheet, but a run that gave no value, or
+# one simulated on a schematic, is not.
+proc statuses {folder} {
+    set path [file join $folder spec table.md]
+    set lines [split [string trim [slurp $path]] \n]
+    set found {}
+    foreach line [lrange $lines 2 end] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        lappend found [list [lindex $cells 0] [lindex $cells end]]
+    }
+    if {![llength $found]} {
+        fail "$path holds no row"
+    }
+    return $found
+}
+
+set commands {}
+set times {}
+
+proc simulate {name bench arguments} {
+    global config out jobs commands times
+    set folder [file join $out $name]
+    set command [list signoff sim $config $bench {*}$arguments --out $folder]
+    lappend commands $name $command
+    file mkdir $out
+    puts "datasheet: $command"
+
+    set log [open [file join $out $name.log] w]
+    set start [clock milliseconds]
+    set channel [open |[list {*}$command -j $jobs 2>@1] r]
+    while {[gets $channel line] >= 0} {
+        puts $line
+        puts $log $line
+    }
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            fail "$name: $message"
+        }
+        set status [lindex $code 2]
+    }
+    close $log
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    lappend times $name $seconds
+
+    if {$status ni {0 1}} {
+        fail "$name: signoff sim exited with $status, see [file join $out $name.log]"
+    }
+    foreach row [statuses $folder] {
+        lassign $row about status
+        if {![regexp {^(met|missed|measured)( \(stretch\))?$} $status]} {
+            fail "$name: row '$about' is $status, see [file join $out $name.log]"
+        }
+    }
+    puts [format "datasheet: %s took %.0f s" $name $seconds]
+    return $folder
+}
+
+# figures
+# every "name = number" line, meas lines included
+# post.log is there only for a bench with a post script.
+proc figures {folder {logs {run.log}}} {
+    set figures [dict create]
+    foreach log $logs {
+        foreach line [split [slurp [file join $folder $log]] \n] {
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+                continue
+            }
+            if {![string is double -strict $value]} {
+                continue
+            }
+            if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
+                fail "$folder: $name is printed twice, as [dict get $figures $name] and $value"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc figure {figures folder name} {
+    if {![dict exists $figures $name]} {
+        fail "$folder: no figure $name (found: [join [dict keys $figures] {, }])"
+    }
+    set value [dict get $figures $name]
+    if {$value != $value || abs($value) > 1e300} {
+        fail "$folder: $name is $value"
+    }
+    return $value
+}
+
+# Process, supply and resistor and capacitor corners as the deck simulated
+# them, for a row's label. The last vdd given is the one ngspice uses.
+proc conditions {deck} {
+    set text [slurp $deck]
+    if {![regexp -line {^\.include\s+\S*/corners/(\w+)\.spice$} $text -> process]} {
+        fail "$deck: no process corner included"
+    }
+    if {![regexp -line {^\.include\s+\S*/rescap/res_(\w+)__cap_(\w+)\.spice$} $text -> res cap]} {
+        fail "$deck: no resistor and capacitor corner included"
+    }
+    set supplies [regexp -all -inline -line {^\.param\M.*\mvdd=(\S+)} $text]
+    if {![llength $supplies]} {
+        fail "$deck: no vdd"
+    }
+    set vdd [lindex $supplies end]
+    if {![string is double -strict $vdd]} {
+        fail "$deck: vdd is '$vdd'"
+    }
+    set label "$process, [format %g $vdd] V"
+    if {$res eq "typical" && $cap eq "typical"} {
+        return $label
+    }
+    if {$res eq $cap} {
+        return "$label, R and C $res"
+    }
+    return "$label, R $res, C $cap"
+}
+
+# Run folders by their conditions, read from the folder names and checked
+# against each deck's .temp line. Every condition asked for must be there.
+# The result maps {range temperature} to the folder.
+proc swept_folders {folder bench corner temperatures} {
+    global ranges
+    set found [dict create]
+    foreach run [glob -nocomplain -type d -directory [file join $folder spec $bench] *] {
+        if {![regexp "^${corner}_range_lo_(\\d+)_temp_(-?\[0-9.\]+)\$" [file tail $run] -> range temp]} {
+            fail "$run: a run folder that is not at a range and a temperature"
+        }
+        set deck [file join $run run.sp]
+        if {![regexp -line {^\.temp\s+(\S+)} [slurp $deck] -> deck_temp] || $deck_temp != $temp} {
+            fail "$deck: the deck's temperature is not the $temp C of its folder"
+        }
+        dict set found [list $range [expr {round($temp)}]] $run
+    }
+    set wanted {}
+    foreach {range name} $ranges {
+        foreach temp $temperatures {
+            lappend wanted [list $range $temp]
+            if {![dict exists $found [list $range $temp]]} {
+                fail "$folder: no run at range_lo=$range and $temp C"
+            }
+        }
+    }
+    if {[dict size $found] != [llength $wanted]} {
+        fail "$folder: [dict size $found] run folders, [llength $wanted] asked for"
+    }
+    return $found
+}
+
+# tables
+proc comment {names} {
+    global commands
+    set lines [list ".. Generated by make datasheet from scripts/datasheet.tcl, do not edit. Runs:"]
+    foreach name $names {
+        lappend lines "   [dict get $commands $name]"
+    }
+    join $lines \n
+}
+
+proc list_table {title header rows} {
+    set lines [list ".. list-table:: $title" "   :header-rows: 1" ""]
+    foreach row [list $header {*}$rows] {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    join $lines \n
+}
+
+proc write_table {name text} {
+    set path [file join doc tables $name.rst]
+    spill $path $text\n
+    puts "datasheet: wrote $path"
+}
+
+# model eye
+# The reduction's latency puts the best phase of every bit at
+# data + (n + 1/2) UI + latency, since the source's edges sit on whole UI.
+proc eye_latency {directory emf} {
+    set command [list [info nameofexecutable] reduce/eye.tcl --dir $directory --ui $sweep::ui \
+        --emf $emf --from $sweep::from --data $sweep::data]
+    if {[catch {exec {*}$command 2>@1} result]} {
+        fail "eye reduction failed in $directory: $result"
+    }
+    set figures [sweep::figures $result]
+    foreach name {height_db latency_ps} {
+        if {![dict exists $figures $name] || ![reduce::finite [dict get $figures $name]]} {
+            fail "eye reduction in $directory printed no $name: $result"
+        }
+    }
+    list [expr {[dict get $figures latency_ps] * 1e-12}] [dict get $figures height_db]
+}
+
+# Phase of the zero crossings from --from on, in UI after a bit's start at
+# the source, as a circular mean, and how tightly they gather (1 for all at
+# one phase). The differential output is AC-coupled, so zero is its middle.
+proc eye_crossings {times values} {
+    set pi [expr {acos(-1)}]
+    set sine 0.0
+    set cosine 0.0
+    set crossings 0
+    set previous_t {}
+    foreach t $times v $values {
+        if {$t >= $sweep::from && $previous_t ne "" && ($previous_v < 0) != ($v < 0)} {
+            set crossing [expr {$previous_t - $previous_v * ($t - $previous_t) / ($v - $previous_v)}]
+            set angle [expr {2 * $pi * ($crossing - $sweep::data) / $sweep::ui}]
+            set sine [expr {$sine + sin($angle)}]
+            set cosine [expr {$cosine + cos($angle)}]
+            incr crossings
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    if {$crossings < 50} {
+        return [list $crossings 0.0 0.0]
+    }
+    set phase [expr {atan2($sine, $cosine) / (2 * $pi)}]
+    set gathered [expr {hypot($sine, $cosine) / $crossings}]
+    list $crossings $phase $gathered
+}
+
+proc eye_sample {times values i t} {
+    set t0 [lindex $times $i]
+    set v0 [lindex $values $i]
+    expr {$v0 + ($t - $t0) / ([lindex $times $i+1] - $t0) * ([lindex $values $i+1] - $v0)}
+}
+
+# Fold the waveform from --from on over two UI, with the middle between
+# crossings at 0, as one line a sweep in ps and mV and a blank line between
+# sweeps. A sweep boundary between two samples gets an interpolated point
+# on each side. The result is the best phase from the middle, the height
+# and the number of whole sweeps.
+proc eye_fold {directory emf path} {
+    set wave [file join $directory eye.txt]
+    if {![file exists $wave]} {
+        fail "$wave: no such file, make eye makes it"
+    }
+    foreach source [list model/parameters/tt.spice $bench::osdi] {
+        if {[file mtime $wave] < [file mtime $source]} {
+            fail "$wave is older than $source, make eye runs it again"
+        }
+    }
+    if {[catch {table::load $wave time {vout real}} data]} {
+        fail $data
+    }
+    set times [dict get $data time]
+    set values [dict get $data vout]
+    lassign [eye_latency $directory $emf] latency height
+    set ui $sweep::ui
+    set period [expr {2 * $ui}]
+
+    # Jitter from pattern tails spreads the crossings, but a spread near
+    # a UI leaves no middle to draw around.
+    lassign [eye_crossings $times $values] crossings phase gathered
+    if {$crossings < 50 || $gathered < 0.9} {
+        fail [format "%s: %d crossings of zero, gathered %.2f, too few or too spread to find the eye" \
+            $wave $crossings $gathered]
+    }
+    set middle [expr {$sweep::data + ($phase + 0.5) * $ui}]
+
+    # the best phase must lie in the middle half of the opening
+    set best [expr {$sweep::data + 0.5 * $ui + $latency - $middle}]
+    set best [expr {$best - $ui * round($best / $ui)}]
+    if {abs($best) > 0.25 * $ui} {
+        fail [format "%s: the best phase is %.0f ps from the middle between crossings" $wave [expr {$best * 1e12}]]
+    }
+
+    # first sweep start at or after --from
+    set origin [expr {$middle - $ui}]
+    set first [expr {int(ceil(($sweep::from - $origin) / $period - 1e-9))}]
+    set start [expr {$origin + $first * $period}]
+    if {$start < [lindex $times 0] || $start + $period > [lindex $times end]} {
+        fail "$wave does not cover a whole sweep from [format %.4f [expr {$start * 1e6}]] us"
+    }
+
+    set lines [list "# time from the middle between crossings (ps), differential load voltage (mV)"]
+    set sweep -1
+    set sweeps 0
+    set count [llength $times]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $times $i]
+        if {$t < $start} {
+            continue
+        }
+        set index [expr {int(floor(($t - $start) / $period))}]
+
+        # boundaries crossed since the previous sample
+        while {$sweep >= 0 && $sweep < $index} {
+            set edge [expr {$start + ($sweep + 1) * $period}]
+            set v [expr {1e3 * [eye_sample $times $values [expr {$i - 1}] $edge]}]
+            lappend lines [format "%.3f %.4f" [expr {1e12 * $ui}] $v] ""
+            incr sweep
+            incr sweeps
+            lappend lines [format "%.3f %.4f" [expr {-1e12 * $ui}] $v]
+        }
+        if {$sweep < 0} {
+            set sweep $index
+            if {$t > $start && $i > 0} {
+                set v [expr {1e3 * [eye_sample $times $values [expr {$i - 1}] $start]}]
+                lappend lines [format "%.3f %.4f" [expr {-1e12 * $ui}] $v]
+            }
+        }
+        set x [expr {1e12 * ($t - $start - $sweep * $period - $ui)}]
+        lappend lines [format "%.3f %.4f" $x [expr {1e3 * [lindex $values $i]}]]
+    }
+    if {$sweeps < 100} {
+        fail "$wave: $sweeps whole sweeps of two UI, at least 100 are needed"
+    }
+    spill $path [join $lines \n]\n
+    list [expr {$best * 1e12}] $height $sweeps
+}
+
+# results of an earlier run feed no plot
+file delete -force $out
+
+# model eye, folded first
+# A missing or stale eye from make eye fails before the long runs.
+set lines {}
+foreach eye $eyes {
+    lassign [split $eye .] corner range millivolts
+    set directory [file join build model_runs eye $eye]
+    set path [file join $out eye $eye.txt]
+    lassign [eye_fold $directory [expr {$millivolts / 1e3}] $path] best height sweeps
+    puts [format "datasheet: folded %s, %d sweeps, best phase %+.0f ps from the middle, height %.2f dB" \
+        $directory $sweeps $best $height]
+    lappend lines [format "best_%s_%s = %.1f" $range $millivolts $best]
+    lappend lines [format "height_%s_%s = %.2f" $range $millivolts $height]
+}
+spill [file join $out eye marks.gp] [join $lines \n]\n
+
+# sp at every corner and temperature
+set sp_columns {
+    s21_100m_db %.2f "S21 at 100 MHz (dB)"
+    bw3db_ghz %.2f "-3 dB bandwidth (GHz)"
+    s11_max_db %.1f "S11 max (dB)"
+    s22_max_db %.1f "S22 max (dB)"
+    nf_500m_db %.2f "NF at 500 MHz (dB)"
+    nf_max_db %.2f "NF max (dB)"
+    gd_mean_ps %.1f "mean group delay (ps)"
+    gd_var_ps %.1f "group-delay variation (ps)"
+}
+set sp_runs {}
+set labels [dict create]
+foreach corner $corners {
+    set name sp_$corner
+    set folder [simulate $name sp [list --corner $corner --samples 0 --at temp=[join $temperatures ,]]]
+    lappend sp_runs $name
+    set found [swept_folders $folder sp $corner $temperatures]
+    dict set sp_folders $corner $found
+    dict for {condition run} $found {
+        set label [conditions [file join $run run.sp]]
+        if {[dict exists $labels $corner] && [dict get $labels $corner] ne $label} {
+            fail "$folder: runs at [dict get $labels $corner] and at $label"
+        }
+        dict set labels $corner $label
+    }
+}
+
+set tables {}
+foreach {range range_name} $ranges {
+    set rows {}
+    foreach corner $corners {
+        foreach temp $temperatures {
+            set run [dict get $sp_folders $corner [list $range $temp]]
+            set figures [figures $run {run.log post.log}]
+            set row [list [dict get $labels $corner] $temp]
+            foreach {figure format heading} $sp_columns {
+                lappend row [format $format [figure $figures $run $figure]]
+            }
+            lappend rows $row
+
+            # curves under names the plots use
+            foreach {file kind} {sp_curves.txt curves sp_nf.txt nf} {
+                set source [file join $run $file]
+                if {![file exists $source] || [file size $source] == 0} {
+                    fail "$source: missing or empty"
+                }
+                file mkdir [file join $out curves]
+                file copy -force $source [file join $out curves ${corner}_${range_name}_${temp}_$kind.txt]
+            }
+        }
+    }
+    set header [list conditions "temperature (C)" {*}[lmap {figure format heading} $sp_columns {set heading}]]
+    set title "Small-signal figures, $range_name range (range_lo [expr {$range ? "high" : "low"}]), extracted layout"
+    lappend tables sp_$range_name [comment $sp_runs]\n\n[list_table $title $header $rows]
+}
+
+# the plots' key labels, from the same decks
+set lines {}
+foreach corner $corners {
+    lappend lines "label_$corner = \"[dict get $labels $corner]\""
+}
+spill [file join $out labels.gp] [join $lines \n]\n
+
+# power at tt, the power row's 27 C and a sweep over temperature
+set supply [dict create]
+set folder [simulate power_tt power {--corner tt --samples 0}]
+foreach {range range_name} $ranges {
+    dict set supply [list $range 27] [file join $folder spec power tt_range_lo_$range]
+}
+set swept {-20 105}
+set folder [simulate power_tt_temperature power [list --corner tt --samples 0 --at temp=[join $swept ,]]]
+dict for {condition run} [swept_folders $folder power tt $swept] {
+    dict set supply $condition $run
+}
+
+# A bias that failed to start draws well under a milliampere.
+set rows {}
+foreach {range range_name} $ranges {
+    foreach temp $temperatures {
+        set run [dict get $supply [list $range $temp]]
+        set deck [file join $run run.sp]
+        set label [conditions $deck]
+        if {$label ne [dict get $labels tt]} {
+            fail "$run: simulated at $label, not at [dict get $labels tt]"
+        }
+        if {![regexp -line {^\.temp\s+(\S+)} [slurp $deck] -> deck_temp] || $deck_temp != $temp} {
+            fail "$deck: the deck's temperature is not $temp C"
+        }
+        set figures [figures $run]
+        set current [expr {-1e3 * [figure $figures $run idd_avg]}]
+        if {$current < 1} {
+            fail "$run: the supply current reads $current mA, so the bias is not up or idd_avg changed sign"
+        }
+        lappend rows [list $range_name $temp [format %.1f $current] [format %.1f [figure $figures $run power_mw]]]
+    }
+}
+set title "Supply at tt, 1.8 V, extracted layout, at the specified 27 C and at -20 and 105 C"
+set header {range "temperature (C)" "supply current (mA)" "supply power (mW)"}
+lappend tables power [comment {power_tt power_tt_temperature}]\n\n[list_table $title $header $rows]
+
+# output offset over mismatch at tt
+set samples 16
+set folder [simulate dc_tt dc [list --corner tt --samples $samples]]
+set offsets {}
+for {set sample 1} {$sample <= $samples} {incr sample} {
+    set run [file join $folder spec dc tt_sample_$sample]
+    lappend offsets [figure [figures $run] $run vos_mv]
+}
+set found [llength [glob -type d -directory [file join $folder spec dc] *]]
+if {$found != $samples} {
+    fail "$folder: $found run folders, $samples asked for"
+}
+set mean [expr {[tcl::mathop::+ {*}$offsets] / $samples}]
+set sigma [expr {sqrt([tcl::mathop::+ {*}[lmap value $offsets {expr {($value - $mean) ** 2}}]] / ($samples - 1))}]
+set worst 0.0
+foreach value $offsets {
+    if {abs($value) > abs($worst)} {
+        set worst $value
+    }
+}
+set title "Output differential offset over $samples mismatch samples, high range, tt, 1.8 V, 27 C, extracted layout"
+set header {"mean (mV)" "standard deviation (mV)" "largest magnitude (mV)"}
+set rows [list [list [format %.2f $mean] [format %.2f $sigma] [format %.2f $worst]]]
+lappend tables offset [comment dc_tt]\n\n[list_table $title $header $rows]
+
+foreach {name text} $tables {
+    write_table $name $text
+}
+
+# plots
+# gnuplot only warns about a missing or empty data file, so any word on its
+# error output fails the plot.
+foreach plot $plots {
+    set script [file join doc plots $plot.gp]
+    set png [file join doc $plot.png]
+    file delete -force $png
+    if {[catch {exec gnuplot $script 2>@1} message] || $message ne ""} {
+        file delete -force $png
+        fail "$script: $message"
+    }
+    if {![file exists $png] || [file size $png] == 0} {
+        fail "$script drew no $png"
+    }
+    puts [format "datasheet: drew %s (%.0f kB)" $png [expr {[file size $png] / 1024.0}]]
+}
+
+foreach {name seconds} $times {
+    puts [format "datasheet: %-20s %4.0f s" $name $seconds]
+}

@@ -1,0 +1,241 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model fit.tcl]
+source [file join $root tests cases synthetic.tcl]
+synthetic::workspace
+
+set pi [expr {acos(-1)}]
+set grid [synthetic::grid 10e6 10e9 50]
+
+# a model in the fit's own units, with a zero in the right half-plane
+set reference [dict create gain 6.8 pole1 2.4e9 pole2 7.5e9 zero -9e9 \
+    rin 47.0 cin 0.25e-12 rout 48.0 cout 60e-15 \
+    noise_white 0.8e-18 noise_flicker 2e-12 noise_exponent 0.8 swing 0.3 \
+    supply_current 0.02 input_common 1.3 output_common 0.6]
+
+proc reflection {impedance} {
+    complex::divide [complex::subtract $impedance {100.0 0.0}] [complex::add $impedance {100.0 0.0}]
+}
+
+# differential port impedance, coupling capacitor included
+proc port_impedance {f resistance capacitance shunt} {
+    set pin [complex::divide {1.0 0.0} [list [expr {1.0 / $resistance}] \
+        [expr {2.0 * acos(-1) * $f * ($capacitance + $shunt)}]]]
+    complex::scale [complex::add $pin [fit::coupling_impedance $f]] 2.0
+}
+
+# a run folder as the transistor decks leave it, from a model, with s21
+# multiplied by shape where given
+proc run_folder {name model {shape {}}} {
+    global grid pi
+    set directory [synthetic::folder $name]
+    dict with model {}
+
+    set s21 [lmap f $grid {fit::s21 $f $model}]
+    if {$shape ne ""} {
+        set s21 [synthetic::product $s21 $shape]
+    }
+    set s11 [lmap f $grid {reflection [port_impedance $f $rin $cin 0.0]}]
+    set s22 [lmap f $grid {reflection [port_impedance $f $rout $cout $fit::pad]}]
+    set s12 [synthetic::constant $grid {1e-4 0.0}]
+    synthetic::sp_files $directory $grid $s11 $s21 $s12 $s22
+
+    # noise: pin-to-port gain and the output density it makes
+    set noise_grid [synthetic::grid 10e3 1e9 10]
+    set vin {0.5 0.0}
+    set vout [lmap f $noise_grid {
+        complex::multiply $vin [complex::multiply [fit::transfer $f $gain $pole1 $pole2 $zero] \
+            [fit::output_divider $f $rout $cout]]
+    }]
+    set output [lmap f $noise_grid value $vout {
+        expr {sqrt($noise_white + $noise_flicker * $f ** -$noise_exponent)
+              * [complex::magnitude $value] / [complex::magnitude $vin]}
+    }]
+    synthetic::write [file join $directory noise_gain.txt] frequency $noise_grid \
+        [list vin complex [synthetic::constant $noise_grid $vin] vout complex $vout]
+    synthetic::write [file join $directory noise_output.txt] frequency $noise_grid \
+        [list onoise_spectrum real $output]
+
+    # compression at 100 MHz, the tanh after the linear part
+    set f 100e6
+    set linear [expr {[complex::magnitude [fit::input_divider $f $rin $cin]]
+                      * [complex::magnitude [fit::transfer $f $gain $pole1 $pole2 $zero]]}]
+    set divider [complex::magnitude [fit::output_divider $f $rout $cout]]
+    set step 0
+    for {set level -40} {$level <= 0} {incr level 2} {
+        set emf [expr {sqrt(800.0 * 1e-3 * 10.0 ** ($level / 10.0))}]
+        set time {}
+        set ed {}
+        set out {}
+        for {set k 0} {$k <= 2000} {incr k} {
+            set t [expr {20e-9 + $k * 10e-12}]
+            set phase [expr {2.0 * $pi * $f * $t}]
+            lappend time $t
+            lappend ed [expr {$emf * sin($phase)}]
+            lappend out [expr {$divider * $swing * tanh($linear * $emf * sin($phase) / $swing)}]
+        }
+        synthetic::write [file join $directory compression_$step] time $time \
+            [list ed real $ed vout real $out]
+        incr step
+    }
+
+    set channel [open [file join $directory noise.log] w]
+    puts $channel "supply_current = $supply_current"
+    puts $channel "input_common = $input_common"
+    puts $channel "output_common = $output_common"
+    close $channel
+    return $directory
+}
+
+proc relative {value expected} {
+    expr {abs($value / $expected - 1.0)}
+}
+
+set recovered [fit::range [run_folder recovered $reference]]
+
+test fit-1.1 {gain, poles and zero recovered within 1 %} -body {
+    lmap name {gain pole1 pole2 zero} {
+        expr {[relative [dict get $recovered $name] [dict get $reference $name]] < 0.01}
+    }
+} -result {1 1 1 1}
+
+test fit-1.2 {port resistances and capacitances recovered within 1 %} -body {
+    lmap name {rin cin rout cout} {
+        expr {[relative [dict get $recovered $name] [dict get $reference $name]] < 0.01}
+    }
+} -result {1 1 1 1}
+
+test fit-1.3 {white and flicker noise recovered within 1 %} -body {
+    lmap name {noise_white noise_flicker noise_exponent} {
+        expr {[relative [dict get $recovered $name] [dict get $reference $name]] < 0.01}
+    }
+} -result {1 1 1}
+
+test fit-1.4 {tanh limit recovered within 1 %} -body {
+    expr {[relative [dict get $recovered swing] [dict get $reference swing]] < 0.01}
+} -result 1
+
+test fit-1.5 {operating point carried over} -body {
+    lmap name {supply_current input_common output_common} {
+        expr {[dict get $recovered $name] == [dict get $reference $name]}
+    }
+} -result {1 1 1}
+
+test fit-1.6 {a response that the form follows has a small error} -body {
+    expr {[dict get $recovered s21_error_db] < 0.01}
+} -result 1
+
+test fit-1.7 {a zero in the left half-plane keeps its sign} -body {
+    set model [dict replace $reference zero 12e9]
+    set fitted [fit::range [run_folder left $model]]
+    list [expr {[dict get $fitted zero] > 0}] [expr {[relative [dict get $fitted zero] 12e9] < 0.01}]
+} -result {1 1}
+
+test fit-1.8 {a doubled gain is not recovered as the reference} -body {
+    set fitted [fit::range [run_folder doubled [dict replace $reference gain 13.6]]]
+    expr {[relative [dict get $fitted gain] [dict get $reference gain]] < 0.01}
+} -result 0
+
+# a notch that the form cannot follow: 1 - 0.5 / (1 + j Q (f/f0 - f0/f))
+proc notch {grid center depth quality} {
+    lmap f $grid {
+        set x [expr {$quality * ($f / $center - $center / $f)}]
+        complex::subtract {1.0 0.0} [complex::divide [list $depth 0.0] [list 1.0 $x]]
+    }
+}
+
+test fit-2.1 {a notch in the band is reported by the fit's error} -body {
+    set fitted [fit::range [run_folder notch $reference [notch $grid 500e6 0.5 3.0]]]
+    expr {[dict get $fitted s21_error_db] > 2.0}
+} -result 1
+
+test fit-2.2 {an inverted amplifier is refused} -body {
+    fit::range [run_folder inverted $reference [synthetic::constant $grid {-1.0 0.0}]]
+} -returnCodes error -match glob -result {*inverts*}
+
+# missing and garbled inputs
+proc damaged {name file text} {
+    global reference
+    set directory [run_folder $name $reference]
+    set path [file join $directory $file]
+    if {$text eq "delete"} {
+        file delete $path
+    } else {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $directory
+}
+
+test fit-3.1 {missing noise output fails} -body {
+    fit::range [damaged no_noise noise_output.txt delete]
+} -returnCodes error -match glob -result {*noise_output.txt: no such file*}
+
+test fit-3.2 {garbled noise gain fails} -body {
+    fit::range [damaged garbled_gain noise_gain.txt " frequency vin vin vout vout\n 1e4 0.5 0 x 0\n"]
+} -returnCodes error -match glob -result {*not a number*}
+
+test fit-3.3 {missing compression step fails} -body {
+    fit::range [damaged no_compression compression_0 delete]
+} -returnCodes error -match glob -result {*compression_0 is missing*}
+
+test fit-3.4 {missing operating point fails} -body {
+    fit::range [damaged no_current noise.log "input_common = 1.3\noutput_common = 0.6\n"]
+} -returnCodes error -match glob -result {*no number for supply_current*}
+
+test fit-3.5 {truncated forward table fails} -body {
+    set directory [run_folder truncated $reference]
+    set path [file join $directory sp_forward.txt]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 end-20]
+    close $channel
+    fit::range $directory
+} -returnCodes error -match glob -result {*truncated*}
+
+test fit-3.6 {missing sp file fails} -body {
+    fit::range [damaged no_reverse sp_reverse.txt delete]
+} -returnCodes error -match glob -result {*sp_reverse.txt: no such file*}
+
+# the tanh's 1 dB point by a separate reckoning, a DFT of 1000 samples
+proc fundamental_ratio {x} {
+    set sum 0.0
+    for {set k 0} {$k < 1000} {incr k} {
+        set t [expr {2.0 * acos(-1) * $k / 1000}]
+        set sum [expr {$sum + tanh($x * sin($t)) * sin($t)}]
+    }
+    expr {2.0 * $sum / 1000 / $x}
+}
+
+test fit-4.1 {the tanh 1 dB point agrees with a separate DFT} -body {
+    set point [fit::tanh_compression_point]
+    expr {abs(20.0 * log10([fundamental_ratio $point]) + 1.0) < 0.001}
+} -result 1
+
+test fit-4.2 {the fitted limit puts the output 1 dB point where asked, within 0.1 dB} -body {
+    set swing [fit::swing -10.0 48.0 60e-15]
+    set divider [complex::magnitude [fit::output_divider 100e6 48.0 60e-15]]
+
+    # bisect the drive for a 1 dB fall by the separate DFT
+    set low 1e-4
+    set high 10.0
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[fundamental_ratio [expr {$middle / $swing}]] > 10.0 ** (-0.05)} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set drive [expr {$low * [fundamental_ratio [expr {$low / $swing}]] * $divider}]
+    set dbm [expr {10.0 * log10($drive * $drive / 200.0 / 1e-3)}]
+    expr {abs($dbm + 10.0) < 0.1}
+} -result 1
+
+synthetic::cleanup
+cleanupTests

@@ -1,0 +1,127 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model bench.tcl]
+source [file join $root tests cases synthetic.tcl]
+synthetic::workspace
+
+# the compiled model must exist, make test builds it first
+test model-0.1 {the compiled model is there} -body {
+    file exists $bench::osdi
+} -result 1
+
+set high [dict create gain 6.8 pole1 2.4e9 pole2 7.5e9 zero -9e9 \
+    rin 47.0 cin 0.25e-12 rout 48.0 cout 60e-15 swing 0.6 \
+    noise_white 0.8e-18 noise_flicker 2e-12 noise_exponent 0.8 \
+    supply_current 0.02 input_common 1.3 output_common 0.6]
+set low [dict create gain 2.2 pole1 3.5e9 pole2 9e9 zero 20e9 \
+    rin 52.0 cin 0.3e-12 rout 45.0 cout 100e-15 swing 0.16 \
+    noise_white 1.2e-18 noise_flicker 0.0 noise_exponent 1.0 \
+    supply_current 0.021 input_common 1.3 output_common 0.6]
+
+set folder [synthetic::folder model]
+set parameters [file join $folder parameters.spice]
+fit::write $parameters test 1.8 $high $low
+
+# a bench deck through the model, run in its own folder
+proc through_model {bench range {extra {}}} {
+    global folder parameters
+    set level [expr {$range eq "hi" ? 0 : 1}]
+    set directory [file join $folder $bench.$range]
+    bench::simulate [list $directory $bench \
+        [bench::model_deck $bench $parameters ".param vdd=1.8 range_lo=$level $extra"]]
+    return $directory
+}
+
+proc s21_worst {directory model} {
+    set data [sp::load $directory]
+    set worst 0.0
+    set phase 0.0
+    foreach f [dict get $data frequency] value [dict get $data s21] {
+        set expected [fit::s21 $f $model]
+        set worst [expr {max($worst, abs([sp::decibel [complex::magnitude $value]]
+                                         - [sp::decibel [complex::magnitude $expected]]))}]
+        set turn [complex::phase [complex::divide $value $expected]]
+        set phase [expr {max($phase, abs($turn) * 180.0 / acos(-1))}]
+    }
+    list $worst $phase
+}
+
+set sp_high [through_model sp hi]
+set sp_low [through_model sp lo]
+
+test model-1.1 {high range S21 follows the fit's equations within 0.01 dB and 0.5 degree} -body {
+    lassign [s21_worst $sp_high $high] magnitude phase
+    list [expr {$magnitude < 0.01}] [expr {$phase < 0.5}]
+} -result {1 1}
+
+test model-1.2 {low range S21 follows the fit's equations within 0.01 dB and 0.5 degree} -body {
+    lassign [s21_worst $sp_low $low] magnitude phase
+    list [expr {$magnitude < 0.01}] [expr {$phase < 0.5}]
+} -result {1 1}
+
+test model-1.3 {range_lo selects the parameter set, not the other one} -body {
+    lassign [s21_worst $sp_low $high] magnitude phase
+    expr {$magnitude > 3.0}
+} -result 1
+
+# fitting the model's own response gives its parameters back
+test model-1.4 {S11 gives the input port back within 1 %} -body {
+    set data [sp::load $sp_high]
+    lassign [fit::port [dict get $data frequency] [dict get $data s11] 0.0] rin cin
+    list [expr {abs($rin / 47.0 - 1) < 0.01}] [expr {abs($cin / 0.25e-12 - 1) < 0.01}]
+} -result {1 1}
+
+test model-1.5 {S22 gives the output port back within 1 %} -body {
+    set data [sp::load $sp_high]
+    lassign [fit::port [dict get $data frequency] [dict get $data s22] $fit::pad] rout cout
+    list [expr {abs($rout / 48.0 - 1) < 0.01}] [expr {abs($cout / 60e-15 - 1) < 0.01}]
+} -result {1 1}
+
+# output noise at the load port with noiseless bench resistors
+test model-2.1 {input-referred noise appears at the output through the drive and the output divider} -body {
+    set data [sp::load $sp_high]
+    set worst 0.0
+    foreach f {1e8 5e8 1e9} {
+        set output [table::interpolate [dict get $data noise_frequency] [dict get $data noise] $f]
+        dict with high {}
+        set density [expr {sqrt($noise_white + $noise_flicker * $f ** -$noise_exponent)}]
+        set expected [expr {$density * [complex::magnitude [fit::transfer $f $gain $pole1 $pole2 $zero]]
+                            * [complex::magnitude [fit::output_divider $f $rout $cout]]}]
+        set worst [expr {max($worst, abs($output / $expected - 1.0))}]
+    }
+    expr {$worst < 0.02}
+} -result 1
+
+# the tanh limit, swept in 1 dB steps so the interpolation stays under 0.03 dB
+proc expected_output_dbm {model} {
+    dict with model {}
+    set point [fit::tanh_compression_point]
+    set port [expr {$swing * [fit::tanh_fundamental $point]
+                    * [complex::magnitude [fit::output_divider 100e6 $rout $cout]]}]
+    expr {10.0 * log10($port * $port / 200.0 / 1e-3)}
+}
+
+test model-3.1 {high range output P1dB where the limit puts it, within 0.1 dB} -body {
+    set directory [through_model compression hi "level_step=1"]
+    set point [compression::point [compression::load $directory]]
+    expr {abs([dict get $point output_dbm] - [expected_output_dbm $high]) < 0.1}
+} -result 1
+
+test model-3.2 {low range output P1dB where the limit puts it, within 0.1 dB} -body {
+    set directory [through_model compression lo "level_step=1"]
+    set point [compression::point [compression::load $directory]]
+    expr {abs([dict get $point output_dbm] - [expected_output_dbm $low]) < 0.1}
+} -result 1
+
+test model-4.1 {supply current and pin levels are the fitted ones} -body {
+    set directory [through_model noise hi]
+    set values [fit::log_values [file join $directory noise.log] {supply_current input_common output_common}]
+    list [expr {abs([dict get $values supply_current] - 0.02) < 1e-9}] \
+        [expr {abs([dict get $values input_common] - 1.3) < 1e-6}] \
+        [expr {abs([dict get $values output_common] - 0.6) < 1e-6}]
+} -result {1 1 1}
+
+synthetic::cleanup
+cleanupTests
