@@ -10,19 +10,19 @@ Device sweeps
 
 nfet_01v8:
 
-=======  =======  ============  =====  =====  =======  =========
+=======  =======  ============  =====  =====  ========  =========
 L (um)   Vgs (V)  Id/W (uA/um)  gm/Id  gm*ro  fT (GHz)  Vdsat (V)
-=======  =======  ============  =====  =====  =======  =========
-0.15     0.75     7.5           15.2   17.8   25       0.078
-0.15     0.80     14.8          12.6   17.4   40       0.100
-0.15     0.85     25.9          10.2   16.5   55       0.125
-0.18     0.75     5.4           17.0   35.3   16       0.079
-0.18     0.80     11.5          13.9   34.1   28       0.102
-0.18     0.85     21.1          10.9   30.4   39       0.126
-0.25     0.80     10.4          12.6   44.5   16       0.122
-0.50     0.75     4.9           12.6   94.9   3.8      0.128
-0.50     0.80     8.7           10.0   79.3   5.1      0.159
-=======  =======  ============  =====  =====  =======  =========
+=======  =======  ============  =====  =====  ========  =========
+0.15     0.75     7.5           15.2   17.8   25        0.078
+0.15     0.80     14.8          12.6   17.4   40        0.100
+0.15     0.85     25.9          10.2   16.5   55        0.125
+0.18     0.75     5.4           17.0   35.3   16        0.079
+0.18     0.80     11.5          13.9   34.1   28        0.102
+0.18     0.85     21.1          10.9   30.4   39        0.126
+0.25     0.80     10.4          12.6   44.5   16        0.122
+0.50     0.75     4.9           12.6   94.9   3.8       0.128
+0.50     0.80     8.7           10.0   79.3   5.1       0.159
+=======  =======  ============  =====  =====  ========  =========
 
 pfet_01v8:
 
@@ -245,7 +245,7 @@ The agreement below is from ``make parameters``, the ``model`` bench at each cor
 
 The model's eye at tt reads 16.28 dB against 16.36 dB on the transistors, with a latency of 200 ps against 169 ps. The model's mean group delay in the high range is 5 ps longer than the transistors' (155.8 against 150.9 ps), and the rest of the latency difference has not been traced. The model's limit sits after its poles, where the transistors' sits in the input stage, so the two agree on a 100 MHz tone by construction but may differ on fast edges at large amplitude.
 
-The low range's output P1dB is -20.1 to -17.8 dBm over the corners, against the stretch goal of 0 dBm and the plan's -13 dBm. The input stage compresses first, at -23 to -26 dBm of available power in both ranges (the same input level in both), so the gain pair's tail, which the plan held responsible, is not the limit. Reaching 0 dBm at the output of the low range would need the input stage to take about 24 dB more input, far beyond what its 6.5 mA tail and 0.5 V load drop allow within the 45 mW budget.
+The low range's output P1dB is -20.1 to -17.8 dBm over the corners, against the stretch goal of 0 dBm and the plan's -13 dBm. The input stage compresses first, at -23 to -26 dBm of available power in both ranges (the same input level in both), so the gain pair's tail, which the plan held responsible, is not the limit. Reaching 0 dBm at the output of the low range would need the input stage to take about 18 dB more input, eight times the signal swing, far beyond what its 6.5 mA tail and 0.5 V load drop allow within the 45 mW budget.
 
 Measurement
 -----------

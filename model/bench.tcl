@@ -118,7 +118,7 @@ proc bench::main {} {
     set parameters [file join $directory parameters.spice]
     fit::write $parameters $corner $vdd [dict get $fitted hi] [dict get $fitted lo]
 
-    # a copy by corner, which the run compares with the committed set
+    # a copy by corner, for make parameters
     file mkdir [file join $root build model parameters]
     file copy -force $parameters [file join $root build model parameters $corner.spice]
 

@@ -71,7 +71,7 @@ The behavioural model is `model/ardband_amp.va` with its wrapper `model/ardband_
 | `make compression` | input and output P1dB at 100 MHz through the model, both ranges, each corner |
 | `make datasheet` | the temperature sweeps on the extracted layout, power and offset, then `eye` and `compression`, the tables in `doc/tables/` and the plots in `doc/` |
 
-The signoff run compares the committed parameter files with those that its own `model` bench fits, so they must be renewed by `make parameters` after any change to a block.
+The signoff run fits the model afresh at every corner and does not read the committed parameter files, so they must be renewed by `make parameters` after any change to a block.
 
 Other targets, outside CI: `make crossings` (`sp`, `startup` and `loop` at the corner crossings, and start-up on 10 ms and 1 us ramps), `make bias` (the bias currents over 16 mismatch samples), `make picture` (the layout picture, with KLayout's Python module), `make sweeps` (device gm/Id sweeps) and `make prbs` (regenerates the PRBS7 source).
 
