@@ -303,4 +303,6 @@ Design failures
 
 **Finding a slip that the model cannot follow.** The model is fitted at each corner from the very circuit it is compared with, so a slip that only moves a pole, a gain or a port is followed and does not fail the row. Scratch runs of ``sp`` on the schematic at tt, high range, with the fit's S21 error read from each, left these slips within the 0.5 dB limit or too close to it: a 22 x 22 um MIM from each follower source to vss (0.10 dB), a 30 x 30 um one (0.15 dB), a 22 x 22 um MIM across each Rf (0.19 dB), a 30 x 30 um MIM in series with one of the two Rf segments a side (0.35 dB) or a 10 x 10 um one (0.08 dB), one 30 x 30 um MIM on one side of d1 (0.32 dB) or of d2 (0.40 dB), two on out_p (0.02 dB), two on one follower source (0.09 dB), two on one side of d2 (0.58 dB) and two on one side of d1 (0.69 dB, 0.80 dB in the low range). A MIM in series with one, two or three of the four back-termination segments a side read 0.38, 0.77 and 2.05 dB, but needs a new device in the driver's drawing. Four MIMs from d1_p to vss, a decoupling slip at the top level, load one side of the input stage only, so the two sides roll off apart and the differential response gets a shelf that two poles and a zero cannot follow. On the extracted leaves the row then reads 1.04 to 1.27 dB at the four corners, and this is the planted model fault.
 
+**Fitted parameters as a rebuilt view.** The committed parameter files were first listed as a view that the signoff run rebuilds and compares. On a clean clone that check failed, because it runs before the ``model`` bench that writes the files. The entry was removed, so the run fits afresh and does not read the committed set, and ``make parameters`` renews it.
+
 **Low-range compression against the plan.** The plan expected the gain pair's tail to set the low range's P1dB near -13 dBm. The transistor runs put the input stage's limit first, at the same input level in both ranges, and the output P1dB of the low range at -18.5 dBm at tt.

@@ -150,11 +150,10 @@ proc bench::main {} {
         }
 
         set point [compression::point [compression::load [file join $directory model $range]]]
-        set measured [compression::point [compression::load [file join $directory transistor $range]]]
         reduce::figure p1db_${range}_dbm {dict get $point output_dbm}
         reduce::figure p1db_${range}_in_dbm {dict get $point input_dbm}
         reduce::figure p1db_err_${range}_db {
-            expr {[dict get $point output_dbm] - [dict get $measured output_dbm]}
+            expr {[dict get $point output_dbm] - [dict get $fitted $range p1db_out_dbm]}
         }
     }
     reduce::figure s21_err_db {table::maximum $worst}

@@ -220,18 +220,6 @@ proc comment {names} {
     join $lines \n
 }
 
-proc list_table {title header rows} {
-    set lines [list ".. list-table:: $title" "   :header-rows: 1" ""]
-    foreach row [list $header {*}$rows] {
-        set first 1
-        foreach cell $row {
-            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    join $lines \n
-}
-
 proc write_table {name text} {
     set path [file join doc tables $name.rst]
     spill $path $text\n
@@ -242,16 +230,8 @@ proc write_table {name text} {
 # The reduction's latency puts the best phase of every bit at
 # data + (n + 1/2) UI + latency, since the source's edges sit on whole UI.
 proc eye_latency {directory emf} {
-    set command [list [info nameofexecutable] reduce/eye.tcl --dir $directory --ui $sweep::ui \
-        --emf $emf --from $sweep::from --data $sweep::data]
-    if {[catch {exec {*}$command 2>@1} result]} {
-        fail "eye reduction failed in $directory: $result"
-    }
-    set figures [sweep::figures $result]
-    foreach name {height_db latency_ps} {
-        if {![dict exists $figures $name] || ![reduce::finite [dict get $figures $name]]} {
-            fail "eye reduction in $directory printed no $name: $result"
-        }
+    if {[catch {sweep::eye_figures $directory $emf} figures]} {
+        fail $figures
     }
     list [expr {[dict get $figures latency_ps] * 1e-12}] [dict get $figures height_db]
 }
@@ -447,7 +427,7 @@ foreach {range range_name} $ranges {
     }
     set header [list conditions "temperature (C)" {*}[lmap {figure format heading} $sp_columns {set heading}]]
     set title "Small-signal figures, $range_name range (range_lo [expr {$range ? "high" : "low"}]), extracted layout"
-    lappend tables sp_$range_name [comment $sp_runs]\n\n[list_table $title $header $rows]
+    lappend tables sp_$range_name [comment $sp_runs]\n\n[sweep::list_table $title $header $rows]
 }
 
 # the plots' key labels, from the same decks
@@ -492,7 +472,7 @@ foreach {range range_name} $ranges {
 }
 set title "Supply at tt, 1.8 V, extracted layout, at the specified 27 C and at -20 and 105 C"
 set header {range "temperature (C)" "supply current (mA)" "supply power (mW)"}
-lappend tables power [comment {power_tt power_tt_temperature}]\n\n[list_table $title $header $rows]
+lappend tables power [comment {power_tt power_tt_temperature}]\n\n[sweep::list_table $title $header $rows]
 
 # output offset over mismatch at tt
 set samples 16
@@ -517,7 +497,7 @@ foreach value $offsets {
 set title "Output differential offset over $samples mismatch samples, high range, tt, 1.8 V, 27 C, extracted layout"
 set header {"mean (mV)" "standard deviation (mV)" "largest magnitude (mV)"}
 set rows [list [list [format %.2f $mean] [format %.2f $sigma] [format %.2f $worst]]]
-lappend tables offset [comment dc_tt]\n\n[list_table $title $header $rows]
+lappend tables offset [comment dc_tt]\n\n[sweep::list_table $title $header $rows]
 
 foreach {name text} $tables {
     write_table $name $text
