@@ -88,14 +88,12 @@ set start4_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
 set diode_p_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 5 l 0.25 nf 2 topc 1 botc 1 guard 0]
 set decap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
-set start7_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 10 l 10]
-set start6_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
 
 load bias_gm
 snap internal
 
 # floorplan
-# the core row at L = 2 um pushes the latch and the caps right by this much
+# the core row at L = 2 um pushes the start-up and the caps right by this much
 set shift 61.0
 set width [expr {215.3 + $shift}]
 set height 70.0
@@ -418,7 +416,7 @@ foreach {x side} {4.0 1.4 12.2 15.0} {
 rect m1 6.7 [expr {$yr + 7.0}] 9.5 22.1
 stack12 7.1 5.5 9.1 6.5
 
-# start-up latch
+# start-up
 
 set dx $shift
 
@@ -440,15 +438,22 @@ rect m1 125.03 [expr {$y3 - 0.21}] 126.1 [expr {$y3 + 0.21}]
 rect m1 126.0 [expr {$y3 - 0.45}] 126.9 [expr {$y3 + 0.45}]
 stack12 126.15 [expr {$y3 - 0.3}] 126.75 [expr {$y3 + 0.3}]
 
-# xstart5 drain and xstart1 gate onto the start bar of xstart3
+# xstart3 gate bar up to the vbp bus on met3
+set vbp_x 120.0
+rect m1 [expr {$vbp_x - 0.4}] [expr {$y3 + 0.37}] [expr {$vbp_x + 0.4}] [expr {$y3 + 1.2}]
+stack12 [expr {$vbp_x - 0.2}] [expr {$y3 + 0.5}] [expr {$vbp_x + 0.2}] [expr {$y3 + 1.1}]
+rect m3 [expr {$vbp_x - 0.4}] [expr {$y3 + 0.4}] [expr {$vbp_x + 0.4}] [lindex $vbp_bus 1]
+bus_via2 $vbp_x $vbp_bus 0.2
+
+# xstart5 drain and xstart1 gate onto one start bar above xstart3
 set y5 8.0
 place $start5_cell 111.0 $y5
 place $start1_cell 115.0 $y5
 rect m1 107.6 [expr {$y5 - 0.21}] 110.72 [expr {$y5 + 0.21}]
 rect m1 111.28 [expr {$y5 - 0.21}] 112.2 [expr {$y5 + 0.21}]
-rect m1 111.9 [expr {$y3 + 0.37}] 112.2 [expr {$y5 + 0.21}]
-rect m1 114.77 [expr {$y3 + 0.37}] 115.23 [expr {$y5 - 0.66}]
-rect m1 108.1 6.0 112.2 6.4
+rect m1 111.9 6.0 112.2 [expr {$y5 + 0.21}]
+rect m1 114.77 6.0 115.23 [expr {$y5 - 0.66}]
+rect m1 108.1 6.0 115.23 6.4
 rect m1 108.1 5.75 109.1 6.65
 stack12 108.3 5.9 108.9 6.5
 
@@ -506,31 +511,11 @@ rect m2 [expr {$x4 - 0.21}] [expr {$yq + 0.74}] 126.91 [expr {$yq + 1.16}]
 via2 126.15 [expr {$yq + 0.8}] 126.75 [expr {$yq + 1.1}]
 
 # start-up spines on met3
-rect m3 [expr {$start_x - 0.4}] 5.75 [expr {$start_x + 0.4}] 57.6
+rect m3 [expr {$start_x - 0.4}] 5.75 [expr {$start_x + 0.4}] [expr {$yq - 0.7}]
 rect m3 [expr {$vdd_x - 0.4}] [expr {$y5 - 0.5}] [expr {$vdd_x + 0.4}] $height
 via2 [expr {$vdd_x - 0.25}] [expr {$height - $rail + 0.3}] [expr {$vdd_x + 0.25}] [expr {$height - 0.3}]
 rect m3 [expr {$sense_x - 0.4}] [expr {$y3 - 0.45}] [expr {$sense_x + 0.4}] [expr {$yq + 1.23}]
 bus_via2 $sense_x $sense_bus
-
-# xstart6, bottom plate to vss, top plate to the sense spine on met4
-set x6 136.5
-set y6 5.8
-place $start6_cell $x6 $y6
-rect m3 [expr {$x6 - 3.43}] 0.3 [expr {$x6 + 3.43}] [expr {$y6 - 2.7}]
-via2 [expr {$x6 - 3.2}] 0.5 [expr {$x6 + 3.2}] 1.5
-rect m4 126.0 [expr {$y6 - 0.5}] [expr {$x6 - 2.9}] [expr {$y6 + 0.5}]
-via3 [expr {$sense_x - 0.25}] [expr {$y6 - 0.35}] [expr {$sense_x + 0.25}] [expr {$y6 + 0.35}]
-
-# xstart7 mirrored so that its bottom plate strip faces the start spine
-set x7 138.5
-set y7 60.0
-place $start7_cell $x7 $y7 h
-rect m4 108.1 [expr {$y7 - 3.5}] [expr {$x7 - 5.43}] [expr {$y7 - 2.5}]
-via3 [expr {$start_x - 0.25}] [expr {$y7 - 3.35}] [expr {$start_x + 0.25}] [expr {$y7 - 2.65}]
-rect m4 [expr {$x7 - 3.5}] [expr {$y7 + 4.5}] [expr {$x7 + 5.0}] [expr {$height - 0.2}]
-rect m3 [expr {$x7 - 3.5}] [expr {$height - $rail + 0.1}] [expr {$x7 + 5.0}] [expr {$height - 0.1}]
-via3 [expr {$x7 - 3.3}] [expr {$height - $rail + 0.3}] [expr {$x7 + 4.8}] [expr {$height - 0.3}]
-via2 [expr {$x7 - 3.3}] [expr {$height - $rail + 0.3}] [expr {$x7 + 4.8}] [expr {$height - 0.3}]
 
 # decoupling
 
