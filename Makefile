@@ -67,7 +67,7 @@ CROSSINGS := ss_hot_res_low ff_hot_res_low ss_cold_res_low ff_cold_res_high
 
 crossings:
 	for corner in $(CROSSINGS); do \
-	  for bench in sp startup loop; do \
+	  for bench in sp startup restart loop; do \
 	    $(SIGNOFF) sim crossings/ardband_amp.toml $$bench --corner $$corner --samples 0 \
 	      --out build/crossings/$$corner.$$bench || exit 1; \
 	  done; \
