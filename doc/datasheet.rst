@@ -17,10 +17,10 @@ Block diagram
                  | vbn vbp        +-------------+           | vbn
                  |                      | vbn   | range_lo  |
              +---+----------------------+-------+-----------+
-             | bias_gm: beta multiplier, start-up latch, MIM decoupling
+             | bias_gm: beta multiplier, start-up, MIM decoupling
              +--------------------------------------------------------
 
-The input stage is an NMOS common-source pair with feedback resistors from drain to gate, which set the 50 ohm a side input resistance. The gain stage is a resistively loaded pair on two tails, with 29 ohm and 4.5 pF between its sources. The capacitor's zero cancels the pole at the gain stage's output, and the resistor makes the stage's gain mostly a ratio of its load to Rs. The gain pair and the followers are 0.18 um devices, whose gm follows the bias core over temperature. ``range_lo`` turns on a PMOS switch at the middle of a resistor across the gain stage's outputs. The output driver is a pair of source followers with series back-termination of about 48 ohm a side. The bias block is a beta multiplier on res_high_po with a start-up latch and four 30 x 30 um MIM decoupling capacitors.
+The input stage is an NMOS common-source pair with feedback resistors from drain to gate, which set the 50 ohm a side input resistance. The gain stage is a resistively loaded pair on two tails, with 29 ohm and 4.5 pF between its sources. The capacitor's zero cancels the pole at the gain stage's output, and the resistor makes the stage's gain mostly a ratio of its load to Rs. The gain pair and the followers are 0.18 um devices, whose gm follows the bias core over temperature. ``range_lo`` turns on a PMOS switch at the middle of a resistor across the gain stage's outputs. The output driver is a pair of source followers with series back-termination of about 48 ohm a side. The bias block is a beta multiplier on res_high_po with four 30 x 30 um MIM decoupling capacitors, and its start-up injects into the core whenever the core carries no current.
 
 The amplifier has no synthesised logic. ``range_lo`` drives one CMOS inverter inside the gain stage, whose output is the switch's gate, so there is no logic bench, flow or logic fault.
 
@@ -65,7 +65,7 @@ Each input is driven from 50 ohm through an off-chip 100 nF capacitor, and each 
 Operating conditions
 --------------------
 
-The block adds no rating of its own to those of the kit's 1.8 V devices (nfet_01v8, pfet_01v8), which every transistor in it uses. The supply must stay within that rating, and no pin may be driven outside vss to vdd. No run beyond the conditions below was made.
+The block adds no rating of its own to those of the kit's 1.8 V devices (nfet_01v8, pfet_01v8), which every transistor in it uses. The supply must stay within that rating, and no pin may be driven outside vss to vdd. Apart from the supply dips of the restart run, no run beyond the conditions below was made.
 
 .. list-table:: Recommended operating conditions
    :header-rows: 1
@@ -257,6 +257,33 @@ The bias current rises with temperature, and at 105 C the tt supply power reache
 The output offset has no correction. Its spread comes from the mismatch of the input and gain pairs and of their load resistors.
 
 .. include:: tables/offset.rst
+
+Start-up and supply dips
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up compares a copy of the bias core's current with a device that is strong only while the core is dead, and injects into the core while that device wins. No node holds its state, so the amplifier comes back by itself after a supply dip or a quick power cycle of any length. Once the core runs, the start-up draws at most 0.14 uA (``startup`` bench with ``--schematic --at injector=1``, five corners). The ``restart`` bench settles the amplifier, takes vdd down to 0 or 0.3 V in 1 us for 20 us or 1 ms, returns it to its corner's level in 1 us or 1 ms, and reads the supply current 150 us later. The table gives the least and greatest of the eight combinations (``signoff run``, extracted layout).
+
+.. list-table:: Supply current after a dip
+   :header-rows: 1
+
+   * - corner
+     - before the dip (mA)
+     - 150 us after the return (mA)
+   * - tt
+     - 21.30
+     - 21.31 to 21.43
+   * - ss_hot
+     - 20.86
+     - 20.87 to 20.94
+   * - ss_cold
+     - 16.22
+     - 16.22 to 16.36
+   * - ff_cold
+     - 23.44
+     - 23.45 to 23.57
+   * - ff_hot
+     - 19.90
+     - 19.90 to 20.00
 
 Compression and eye
 ~~~~~~~~~~~~~~~~~~~

@@ -69,7 +69,7 @@ Power at tt is 38.3 mW (``power`` bench, extracted leaves).
 Bias
 ----
 
-``bias_gm`` is a beta multiplier with K = 4 and 50 uA a branch. Its core NMOS (40/2 and 160/2 um) run in moderate inversion, at the inversion level of the signal pairs, so that each gm tracks 1/Rb over temperature as well as over the resistor corners. Rb is one res_high_po of 2.85 x 10.5 um (1.43 kohm, 72 mV at 50 uA). The PMOS mirror (120/3 um) feeds the ``vbn`` diode (40/0.5 um at 200 uA, the density of every tail and sink) through a 480/3 um copy, and an NMOS copy feeds the ``vbp`` diode. A latch starts the core on the supply ramp. Two MIM plates set its state at power-up, it injects into ``gate_n`` until the core carries current, and then every start-up device is off.
+``bias_gm`` is a beta multiplier with K = 4 and 50 uA a branch. Its core NMOS (40/2 and 160/2 um) run in moderate inversion, at the inversion level of the signal pairs, so that each gm tracks 1/Rb over temperature as well as over the resistor corners. Rb is one res_high_po of 2.85 x 10.5 um (1.43 kohm, 72 mV at 50 uA). The PMOS mirror (120/3 um) feeds the ``vbn`` diode (40/0.5 um at 200 uA, the density of every tail and sink) through a 480/3 um copy, and an NMOS copy feeds the ``vbp`` diode. A start-up branch injects into ``gate_n`` whenever the core carries no current and is off once it does (Start-up and restart).
 
 The bias core's threshold mismatch moves every gm of the amplifier together, so its spread sets most of the gain's spread over mismatch. ``make bias`` runs ``benches/bias.spice`` (the bias block and one copy of the input stage's tail at its resting drain level) over 16 fixed-seed mismatch samples on the schematic.
 
@@ -87,6 +87,41 @@ The first-cut figures are from the same bench run on the first cut's bias block.
 
 The ``bias`` bench also gives the mean currents. The ``vbn`` diode carries 202 uA at tt, 148 uA at ss_cold and 220 uA at ff_cold. The ss_cold current is low because gm follows 1/Rb and Rb is at its high corner.
 
+Start-up and restart
+--------------------
+
+A beta multiplier has a stable state with no current, so the start-up must lead it out of that state after any history of the supply. The branch compares two currents at ``sense``. xstart2 copies half the core current from ``gate_p``, 25 uA. xstart3, 0.42/16 um, pulls the other way with its gate on ``vbp``. While the core is dead, xfeed_p carries nothing and the ``vbp`` diode lets ``vbp`` rise close to vdd, so xstart3 pulls ``sense`` low, the inverter (xstart4, xstart5) drives ``start`` high, and the injector xstart1 lifts ``gate_n`` from vdd. Once the core runs, ``vbp`` falls to about 0.5 to 0.7 V, xstart3 is nearly off against the 25 uA of xstart2, ``start`` falls to vss, and xstart1's gate sits below its source. Both currents come from the core, so the decision follows its present state and no stored charge takes part. Each supply dip therefore ends as a power-up does, whatever its depth and length.
+
+xstart3's gate on ``vbp`` rather than on vdd makes it strong only while the core is dead. With its gate on vdd it would carry 2.1 to 5.7 uA over the corners (a design run of the device alone at Vgs = Vds = vdd), 5.7 uA at ff, 1.9 V, -20 C, all of it drawn while the core runs. Its length keeps it weak against xstart2 during the start, so that ``sense`` rises as soon as the core carries a few uA.
+
+=======  ==================  ===================  ================  =================
+corner   vbp, core dead (V)  vbp, core up (V)     start-up (uA)     injector (A)
+=======  ==================  ===================  ================  =================
+tt       1.71                0.65                 0.044             2e-24
+ss_hot   1.59                0.63                 0.037             2e-20
+ss_cold  1.63                0.49                 0.0005            8e-29
+ff_cold  1.80                0.70                 0.090             6e-28
+ff_hot   1.57                0.70                 0.138             2e-19
+=======  ==================  ===================  ================  =================
+
+The start-up column is all that the branch draws from vdd once the core runs (xstart1, xstart2 and xstart4), and the injector column is xstart1's own current. Both are read at the end of the ``startup`` bench with ``--schematic --at injector=1``, and the core-up ``vbp`` from the same runs. The core-dead ``vbp`` is the same bench on the extracted leaves of a copy with the planted start-up fault applied, whose injector cannot start the core.
+
+The ``restart`` bench starts the amplifier from vdd = 0, lets it settle for 300 us, takes vdd down to the dip level in 1 us, holds it there, returns it to vdd over the return time and reads the supply current 150 us later. Row ``restart``, of the project's own, asks for at least 5 mA at every corner over all eight combinations of a dip to 0 or 0.3 V, 20 us or 1 ms long, with a 1 us or 1 ms return.
+
+=======  ==============  ===========================  ==========================================
+corner   before the dip  after, eight histories       one-shot fault, eight histories
+=======  ==============  ===========================  ==========================================
+tt       21.30 mA        21.31 to 21.43 mA            0.07 to 21.31 mA, 6 under 5 mA
+ss_hot   20.86 mA        20.87 to 20.94 mA            20.71 to 20.94 mA, none under
+ss_cold  16.22 mA        16.22 to 16.36 mA            0.07 to 0.58 mA, all 8 under
+ff_cold  23.44 mA        23.45 to 23.57 mA            0.06 to 23.41 mA, 6 under
+ff_hot   19.90 mA        19.90 to 20.00 mA            19.90 to 20.00 mA, none under
+=======  ==============  ===========================  ==========================================
+
+The first two columns are ``signoff run signoff/ardband_amp.toml`` on the extracted leaves (the ``startup`` row before the dip, the ``restart`` row after). The fault column is the ``restart`` bench run with ``signoff sim`` at each corner on a copy with ``tests/faults/startup_one_shot.patch`` applied and rebuilt, which restores the previous release's one-shot latch. That latch stays dead at tt and ff_cold after every dip to 0 V and after 1 ms at 0.3 V, and at ss_cold after every dip. A 20 us dip to 0.3 V leaves it charged enough to come back at tt and ff_cold. At 105 C leakage drains ``sense`` within the dip and re-arms it, so the fault passes at ss_hot and ff_hot, as the review of the previous release found. The sign-off run's fault check reports the row failing in 20 of its 40 cases.
+
+A design run of the same bench on the schematic at the five corners, with dips to 0.5, 0.7, 0.9, 1.1 and 1.3 V for 20 us and returns of 1 us and 100 us, restarted every case (16.1 to 23.7 mA).
+
 Range resistor and the mismatch rows
 ------------------------------------
 
@@ -96,11 +131,13 @@ The low range is centred in its 5.5 to 9 dB window by the range resistor's segme
 low range (dB)                 ss_cold         ff_cold         ff_hot
 =============================  ==============  ==============  ==============
 nominal                        7.45            7.19            6.86
-16 samples                     7.33 to 7.70    7.07 to 7.41    6.76 to 7.05
-margin to the window           1.30            1.57            1.26
+16 samples                     7.22 to 7.84    7.02 to 7.50    6.67 to 7.14
+margin to the window           1.16            1.50            1.17
 =============================  ==============  ==============  ==============
 
-The drawn release before this change read 6.48 to 6.96 dB at ss_cold and 7.98 to 8.43 dB at ff_cold, and at ff_hot 5.67 dB nominal and 5.4995 dB at its worst sample, under the window. At tt in the high range the 16 samples now lie from 16.40 to 16.71 dB (0.31 dB), against 16.37 to 16.78 dB before and 15.56 to 16.99 dB in the first cut. The output offset has a standard deviation of 4.5 mV over the same samples, against 6.8 mV before.
+The drawn release before this change read 6.48 to 6.96 dB at ss_cold and 7.98 to 8.43 dB at ff_cold, and at ff_hot 5.67 dB nominal and 5.4995 dB at its worst sample, under the window. At tt in the high range the 16 samples now lie from 16.34 to 16.73 dB (0.39 dB), against 16.37 to 16.78 dB before and 15.56 to 16.99 dB in the first cut. The output offset has a standard deviation of 4.9 mV over the same samples, against 6.8 mV before.
+
+The start-up change touched no matched device, and the nominal figures did not move, but under the same seeds the samples fall differently. Before it, the low range read 7.33 to 7.70, 7.07 to 7.41 and 6.76 to 7.05 dB at the three corners, the high range 16.40 to 16.71 dB, and the offset's standard deviation 4.5 mV.
 
 Gain over temperature
 ---------------------
@@ -231,7 +268,7 @@ What 0 dBm needs. At the port 0 dBm is 0.447 V peak differential. The followers 
 Headroom and the crossings
 --------------------------
 
-``make crossings`` runs ``sp``, ``startup`` and ``loop`` at each crossing that the specification's ranges allow, on the extracted leaves, and ``startup`` with a 10 ms and a 1 us supply ramp at ss_cold and at ff, res low, 1.7 V, 105 C. The levels are from the ``dc`` bench at the same corners (``signoff sim crossings/ardband_amp.toml dc --corner CORNER``), read at the end of a 420 us transient.
+``make crossings`` runs ``sp``, ``startup``, ``restart`` and ``loop`` at each crossing that the specification's ranges allow, on the extracted leaves, and ``startup`` with a 10 ms and a 1 us supply ramp at ss_cold and at ff, res low, 1.7 V, 105 C. The levels are from the ``dc`` bench at the same corners (``signoff sim crossings/ardband_amp.toml dc --corner CORNER``), read at the end of a 420 us transient.
 
 ================================  ==========  ====  ==========  ====  ====
 corner                            input tail  d1    gain tail   d2    sink
@@ -258,16 +295,16 @@ ff, res high, 1.9 V, -20 C     16.95 dB    7.40 dB     1.84 GHz  3.15 GHz  -19.6
 
 Every row holds at every crossing (``make crossings`` on the present design). The supply current after start-up reads 30.3, 29.0, 23.5 and 16.1 mA at the four crossings, in the order of the table. It is highest with the resistors at their low corner, because the bias current follows 1/Rb.
 
-=============================  ============  ================  =================  ====================
-start-up run                   ramp          supply current    start node         injector current
-=============================  ============  ================  =================  ====================
-ss_cold                        10 ms         16.2 mA           1e-5 mV            8e-29 A
-ss_cold                        1 us          16.2 mA           1e-5 mV            8e-29 A
-ff, res low, 1.7 V, 105 C      10 ms         29.0 mA           2e-5 mV            6e-20 A
-ff, res low, 1.7 V, 105 C      1 us          29.0 mA           2e-5 mV            6e-20 A
-=============================  ============  ================  =================  ====================
+=============================  ============  ================  =================  ====================  ==============
+start-up run                   ramp          supply current    start node         injector current      start-up draw
+=============================  ============  ================  =================  ====================  ==============
+ss_cold                        10 ms         16.2 mA           1e-5 mV            8e-29 A               0.0005 uA
+ss_cold                        1 us          16.2 mA           1e-5 mV            8e-29 A               0.0005 uA
+ff, res low, 1.7 V, 105 C      10 ms         29.0 mA           2e-5 mV            6e-20 A               0.076 uA
+ff, res low, 1.7 V, 105 C      1 us          29.0 mA           2e-5 mV            6e-20 A               0.076 uA
+=============================  ============  ================  =================  ====================  ==============
 
-The supply current and the start node are read on the extracted bias. The injector's own current needs the schematic's device names, so it comes from the same runs with ``--schematic`` at the crossing configuration's ``*_injector`` corners, which set ``injector=1``. The latch releases on both ramps at both corners.
+The supply current and the start node are read on the extracted bias. The injector's own current and the start-up's draw need the schematic's device names, so they come from the same runs with ``--schematic`` at the crossing configuration's ``*_injector`` corners, which set ``injector=1``. The start-up lets go on both ramps at both corners. The ``restart`` row holds at all four crossings, 16.14 to 30.27 mA over its eight histories.
 
 Layout
 ------
@@ -300,6 +337,8 @@ bias_gm         276.3 x 70        PMOS mirror in three rows of 30 fingers, every
                                   nk interleaved, vbn diode at the row end after one dummy. Rb
                                   between two dummies. Four 30 x 30 um MIMs.
 ==============  ================  ==============================================================
+
+The bias block's start-up sits right of the core row, its NMOS and PMOS each in their own ring. xstart3's gate bar rises on met3 to the ``vbp`` bus, and the start node runs on met1 between xstart3 and the inverter's row. Dropping the latch's two MIM plates left the block's outline as it was, with about 15 um free before the decoupling.
 
 The ``vbn`` mirror spans the blocks. Its diode sits in the bias block's core row and each tail or sink in its own block's row, 40 to 230 um away, so only their random mismatch is simulated and a gradient across the die is not. Every dummy has all its terminals on its rail, so LVS drops it. Two asymmetries remain. The range switch's ten fingers give arm_p six diffusion strips and arm_n five, and in_p carries about 6 fF more wiring capacitance than in_n, because both outer gate buses of the pair are in_p. Each nfet group has a p-tap ring and each pfet group an n-tap ring. Every port is labelled on metal in each block's top cell and in the top.
 
@@ -407,11 +446,15 @@ Design failures
 
 **Bias PMOS length.** The first bias core used PMOS of L = 1 um. Their Vsg of 1.24 V left ``gate_p`` too low for the K side at ss, 1.7 V, -20 C. The first cut used L = 0.5 um at 1.25 uA/um. The present mirror is 120/3 um at a density low enough that its Vsg still leaves xcore_nk about 0.3 V at that corner.
 
-**First start-up latch.** The first latch had no capacitors to set its state. Its sense mirror released it early in the ramp, while ``gate_p`` was still near 0 V, and the core stayed dead at tt, -20 C. A plain diode from ``gate_p`` to ``gate_n`` then started every corner, but at ss_cold only at 1.61 V, because the PMOS gate capacitance drags ``gate_p`` up with the ramp. The present latch sets its start state with two small MIM plates.
+**First start-up latch.** The first latch had no capacitors to set its state. Its sense mirror released it early in the ramp, while ``gate_p`` was still near 0 V, and the core stayed dead at tt, -20 C. A plain diode from ``gate_p`` to ``gate_n`` then started every corner, but at ss_cold only at 1.61 V, because the PMOS gate capacitance drags ``gate_p`` up with the ramp. The latch that followed set its start state with two small MIM plates, until a supply dip showed that nothing re-armed it (Start-up dead after a supply dip).
 
 **Latch stuck on a fast ramp.** With a narrower sense device (4 um) and a shorter hold device (8 um), a 1 us ramp at ss_cold left the latch half released, with 3.1 uA still in the injector and the core 17 % high. The sense device was widened to half the core current and the hold device lengthened to 16 um. The bias then starts on both ramps at all four corners.
 
-**The start-up fault.** With the injector simply removed, the core still starts by itself at tt, ss_hot and ff_cold, from leakage once the supply stops moving, and stays dead only at ss_cold. A fault that removes the branch would therefore be caught at one corner only. The planted fault wires the injector's drain to vss instead of vdd, a slip that both disables the branch and clamps ``gate_n``, and the ``startup`` row then reads 0.04 to 0.07 mA at all five corners.
+**The start-up fault.** With the injector simply removed, the core still starts by itself at tt, ss_hot and ff_cold, from leakage once the supply stops moving, and stays dead only at ss_cold. A fault that removes the branch would therefore be caught at one corner only. The planted fault wires the injector's drain to vss instead of vdd, a slip that both disables the branch and clamps ``gate_n``, and the ``startup`` row then reads 0.04 to 0.07 mA at all five corners. With the present start-up the old path from the drain down to the ring would cross the ``start`` bar, so the patch now cuts the foot off the vdd spine and takes that foot to the vss rail. The row reads 0.03 to 0.07 mA at the five corners.
+
+**Start-up dead after a supply dip.** The release before this one started the core with a latch whose state two MIM plates set at a discharged power-up, and nothing set it again. On its extracted leaves the ``restart`` bench at tt read 0.30 mA 150 us after vdd fell to 0 V for 20 us and came back in 1 us, against 21.3 mA before the dip. As the review found (R10), ``sense`` keeps its charge through the dip and the return couples it above the inverter's threshold, so ``start`` stays low and the core keeps its zero-current state. xstart3's gate was moved from ``start`` to ``vbp``, both plates were removed, and the ``restart`` bench and row were added (Start-up and restart).
+
+**Hold device on vdd.** The first repair tied xstart3's gate to vdd. On the schematic it restarted at every corner, but with the core running it drew 5.74 uA at ff_cold (the ``restart`` bench on a scratch copy that saved the device's current), over the 5 uA that the start-up may draw. Two such devices in series would have drawn 2.9 uA, but needed a second 16 um device where the drawn start-up has no room. With the gate on ``vbp`` the branch draws 0.14 uA at worst.
 
 **Bench faults.** The noise plot's name in the ``sp`` bench depends on the analyses before it, so a fixed name failed. The bench now steps back from the integrated-noise plot to the spectrum. ngspice's ``if`` compares vectors, not strings, so the ``loop`` bench switches the source in after each case instead of testing the case's name.
 

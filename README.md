@@ -10,7 +10,7 @@ ardband-amp is a differential wideband gain block for the SKY130 process at 1.8 
               | vbn vbp        +-------------+           | vbn
               |                      | vbn   | range_lo  |
           +---+----------------------+-------+-----------+
-          | bias_gm: beta multiplier, start-up latch, MIM decoupling
+          | bias_gm: beta multiplier, start-up, MIM decoupling
           +--------------------------------------------------------
 ```
 
@@ -33,16 +33,19 @@ The figures below are from `signoff run signoff/ardband_amp.toml`, which simulat
 | Rollett K, lowest to 10 GHz | above 1 | 279 | 325 | 313 | 256 | 284 |
 | largest \|det S\| to 10 GHz, worse range | under 1 | 0.36 | 0.37 | 0.37 | 0.35 | 0.37 |
 | supply current after start-up (mA) | at least 5 | 21.3 | 20.9 | 16.2 | 23.4 | 19.9 |
+| supply current 150 us after a supply dip, least of eight (mA) | at least 5 | 21.3 | 20.9 | 16.2 | 23.4 | 19.9 |
 | eye height over half the EMF, 2.5 Gb/s PRBS7 (dB) | at least 11 (12 at tt) | 16.42 | 16.01 | 16.06 | 16.32 | 16.04 |
 | supply power (mW) | at most 45 | 38.3 | | | | |
 | model S21 against the transistors, 10 MHz to 1 GHz, both ranges (dB) | at most 0.5 | 0.24 | 0.28 | 0.30 | 0.18 | 0.31 |
 | output P1dB, low range, from the model (dBm) | at least 0 (stretch) | -14.1 | -13.6 | -15.8 | -13.9 | -14.6 |
 
-Over 16 mismatch samples at tt, S21 in the high range lies from 16.40 to 16.71 dB, and the output offset, which has no correction, has a standard deviation of 4.5 mV. In the low range the samples lie from 7.33 to 7.70 dB at ss_cold, from 7.07 to 7.41 dB at ff_cold and from 6.76 to 7.05 dB at ff_hot. The planted start-up fault drops the supply current to 0.04 to 0.07 mA at all five corners, and the run catches it. The model rows come from the `model` bench, which fits the Verilog-A model from the extracted amplifier at each corner and runs it through the same `sp` and compression decks. Its planted fault, four MIM decoupling units wired from d1_p to vss at the top level, puts a shelf in S21 that the model cannot follow, and the model row reads 0.88 to 1.13 dB at the five corners. The `stability_delta` row (the largest |det S|) is the project's own.
+Over 16 mismatch samples at tt, S21 in the high range lies from 16.34 to 16.73 dB, and the output offset, which has no correction, has a standard deviation of 4.9 mV. In the low range the samples lie from 7.22 to 7.84 dB at ss_cold, from 7.02 to 7.50 dB at ff_cold and from 6.67 to 7.14 dB at ff_hot. The planted start-up fault drops the supply current to 0.03 to 0.07 mA at all five corners, and the run catches it.
+
+The start-up injects into the bias core whenever the core carries no current, so the amplifier comes back by itself after any supply dip or quick power cycle. The `restart` row, of the project's own, takes vdd down to 0 or 0.3 V for 20 us or 1 ms, brings it back in 1 us or 1 ms, and reads the supply current 150 us later, in all eight combinations at every corner. Its planted fault restores the previous release's one-shot latch, which stays dead after a dip at tt, ss_cold and ff_cold, and the run catches it. The model rows come from the `model` bench, which fits the Verilog-A model from the extracted amplifier at each corner and runs it through the same `sp` and compression decks. Its planted fault, four MIM decoupling units wired from d1_p to vss at the top level, puts a shelf in S21 that the model cannot follow, and the model row reads 0.88 to 1.13 dB at the five corners. The `stability_delta` row (the largest |det S|) is the project's own.
 
 From -20 to 105 C, S21 at 100 MHz moves at most 0.26 dB in either range at any process corner, at 1.7 V and 1.9 V and, at ff, with the resistors high and low (`make datasheet`, the temperature table of the datasheet). The stretch goal of 1.6 GHz in the high range is met at every corner. The stretch goal of 0 dBm output P1dB in the low range is missed at every corner and listed in `signoff/pending`. The gain pair compresses first, and of three attempts, recorded in the design notes, the best reaches -15.8 dBm at ss_cold.
 
-The whole amplifier is judged as one drawn top by `signoff run signoff/ardband_amp_layout.toml`. It passes Magic's and KLayout's DRC with no error and matches LVS, and on the whole extracted top the high-range bandwidth is 2.01 GHz at tt, 1.72 GHz at ss_hot, 1.84 GHz at ss_cold, 2.37 GHz at ff_cold and 1.68 GHz at ff_hot (at least 1.2). The top is 316 x 184 um (58,144 um2) with 4.2 pF of extracted wiring capacitance. Its planted layout fault, the input stage's feedback resistors returned to the opposite gates, is caught by LVS.
+The whole amplifier is judged as one drawn top by `signoff run signoff/ardband_amp_layout.toml`. It passes Magic's and KLayout's DRC with no error and matches LVS, and on the whole extracted top the high-range bandwidth is 2.01 GHz at tt, 1.72 GHz at ss_hot, 1.84 GHz at ss_cold, 2.37 GHz at ff_cold and 1.68 GHz at ff_hot (at least 1.2). The top is 316 x 184 um (58,144 um2) with 4.1 pF of extracted wiring capacitance. Its planted layout fault, the input stage's feedback resistors returned to the opposite gates, is caught by LVS.
 
 ![layout of the whole amplifier](doc/layout.png)
 
@@ -77,7 +80,7 @@ The behavioural model is `model/ardband_amp.va` with its wrapper `model/ardband_
 
 The signoff run fits the model afresh at every corner and does not read the committed parameter files, so they must be renewed by `make parameters` after any change to a block.
 
-Other targets, outside CI: `make crossings` (`sp`, `startup` and `loop` at the corner crossings, and start-up on 10 ms and 1 us ramps), `make stages` (each stage's gain change at the 1 dB compression point, both ranges, each corner), `make bias` (the bias currents over 16 mismatch samples), `make picture` (the layout picture, with KLayout's Python module), `make sweeps` (device gm/Id sweeps) and `make prbs` (regenerates the PRBS7 source).
+Other targets, outside CI: `make crossings` (`sp`, `startup`, `restart` and `loop` at the corner crossings, and start-up on 10 ms and 1 us ramps), `make stages` (each stage's gain change at the 1 dB compression point, both ranges, each corner), `make bias` (the bias currents over 16 mismatch samples), `make picture` (the layout picture, with KLayout's Python module), `make sweeps` (device gm/Id sweeps) and `make prbs` (regenerates the PRBS7 source).
 
 ## Tools
 
