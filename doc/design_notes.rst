@@ -450,7 +450,7 @@ Design failures
 
 **Latch stuck on a fast ramp.** With a narrower sense device (4 um) and a shorter hold device (8 um), a 1 us ramp at ss_cold left the latch half released, with 3.1 uA still in the injector and the core 17 % high. The sense device was widened to half the core current and the hold device lengthened to 16 um. The bias then starts on both ramps at all four corners.
 
-**The start-up fault.** With the injector simply removed, the core still starts by itself at tt, ss_hot and ff_cold, from leakage once the supply stops moving, and stays dead only at ss_cold. A fault that removes the branch would therefore be caught at one corner only. The planted fault wires the injector's drain to vss instead of vdd, a slip that both disables the branch and clamps ``gate_n``, and the ``startup`` row then reads 0.04 to 0.07 mA at all five corners. With the present start-up the old path from the drain down to the ring would cross the ``start`` bar, so the patch now cuts the foot off the vdd spine and takes that foot to the vss rail. The row reads 0.03 to 0.07 mA at the five corners.
+**The start-up fault.** With the injector simply removed, the core still starts by itself at tt, ss_hot and ff_cold, from leakage once the supply stops moving, and stays dead only at ss_cold. A fault that removes the branch would therefore be caught at one corner only. The planted fault wires the injector's drain to vss instead of vdd, a slip that both disables the branch and clamps ``gate_n``. With the present start-up the old path from the drain down to the ring would cross the ``start`` bar, so the patch now cuts the foot off the vdd spine and takes that foot to the vss rail. The ``startup`` row then reads 0.03 to 0.07 mA at all five corners (0.04 to 0.07 mA in the release before).
 
 **Start-up dead after a supply dip.** The release before this one started the core with a latch whose state two MIM plates set at a discharged power-up, and nothing set it again. On its extracted leaves the ``restart`` bench at tt read 0.30 mA 150 us after vdd fell to 0 V for 20 us and came back in 1 us, against 21.3 mA before the dip. As the review found (R10), ``sense`` keeps its charge through the dip and the return couples it above the inverter's threshold, so ``start`` stays low and the core keeps its zero-current state. xstart3's gate was moved from ``start`` to ``vbp``, both plates were removed, and the ``restart`` bench and row were added (Start-up and restart).
 
