@@ -3,7 +3,8 @@ ardband-amp bias currents, the core and the vbn mirror into one input-stage tail
 .include spice/bias_gm.spice
 
 vsupply vdd 0 pwl(0 0 100u {vdd})
-xbias vdd 0 vbn vbp bias_gm
+xbias vdd 0 vbn vbp pd bias_gm
+vpd pd 0 0
 
 * a copy of the input stage's tail at its resting drain level
 xtail tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=1280 l=0.5 nf=64 ad=185.6 as=191.4 pd=1299 ps=1339

@@ -5,7 +5,7 @@ ardband-amp common-mode input impedance
 
 vsupply vdd 0 {vdd}
 vrange range_lo 0 {range_lo*vdd}
-xdut vdd 0 in_p in_n out_p out_n range_lo ardband_amp
+xdut vdd 0 in_p in_n out_p out_n range_lo pd ardband_amp
 
 * both inputs in phase, outputs loaded as in the sp bench
 vemf1_p emf1_p 0 dc 0 ac 0.5

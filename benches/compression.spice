@@ -9,7 +9,7 @@ ardband-amp 100 MHz gain compression
 
 vsupply vdd 0 {vdd}
 vrange range_lo 0 {range_lo*vdd}
-xdut vdd 0 in_p in_n out_p out_n range_lo ardband_amp
+xdut vdd 0 in_p in_n out_p out_n range_lo pd ardband_amp
 
 * balanced 100 MHz emf, amplitude set by the sweep
 vemf1_p emf1_p 0 dc 0 sin(0 0 100meg)

@@ -7,7 +7,7 @@ ardband-amp 2.5 Gb/s PRBS7 eye at the load
 * supply from zero, data 300 us after the ramp
 vsupply vdd 0 pwl(0 0 100u {vdd})
 vrange range_lo 0 {range_lo*vdd}
-xdut vdd 0 in_p in_n out_p out_n range_lo ardband_amp
+xdut vdd 0 in_p in_n out_p out_n range_lo pd ardband_amp
 
 * 40 mVpp differential emf by default, 40 ps edges
 xdata emf1_p emf1_n prbs7_source tdata={tdata} swing={emf}

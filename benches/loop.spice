@@ -6,10 +6,10 @@ vsupply vdd 0 {vdd}
 vrange range_lo 0 {range_lo*vdd}
 
 * the top's leaves, with the feedback returned through the probes
-xbias vdd 0 vbn vbp bias_gm
-xinput vdd 0 gate_p gate_n return_p return_n d1_p d1_n vbn vbp input_stage
+xbias vdd 0 vbn vbp pd bias_gm
+xinput vdd 0 gate_p gate_n return_p return_n d1_p d1_n vbn vbp pd input_stage
 xgain vdd 0 d1_p d1_n d2_p d2_n vbn range_lo gain_stage
-xdriver vdd 0 d2_p d2_n out_p out_n vbn output_driver
+xdriver vdd 0 d2_p d2_n out_p out_n vbn pd output_driver
 
 * probes, odd mode, plus terminal on the gate side
 vprobe_p gate_p return_p dc 0 ac 0

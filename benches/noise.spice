@@ -5,7 +5,7 @@ ardband-amp output noise and gain from 10 kHz to 1 GHz
 
 vsupply vdd 0 {vdd}
 vrange range_lo 0 {range_lo*vdd}
-xdut vdd 0 in_p in_n out_p out_n range_lo ardband_amp
+xdut vdd 0 in_p in_n out_p out_n range_lo pd ardband_amp
 
 vemf1_p emf1_p 0 dc 0 ac 0.5
 vemf1_n emf1_n 0 dc 0 ac 0.5 180

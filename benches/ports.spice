@@ -11,3 +11,6 @@ ccouple2_p out_p port2_p 100n
 ccouple2_n out_n port2_n 100n
 rload_p port2_p emf2_p 50 noisy=0
 rload_n port2_n emf2_n 50 noisy=0
+
+* powered up
+vpd pd 0 0

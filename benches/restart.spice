@@ -13,7 +13,7 @@ ardband-amp restart after a supply dip
 vsupply vdd 0 pwl(0 0 {ramp} {vdd} {ramp + 300u} {vdd} {ramp + 301u} {dip} {ramp + 301u + off} {dip}
 + {ramp + 301u + off + ret} {vdd})
 vrange range_lo 0 {range_lo*vdd}
-xdut vdd 0 in_p in_n out_p out_n range_lo ardband_amp
+xdut vdd 0 in_p in_n out_p out_n range_lo pd ardband_amp
 vemf1_p emf1_p 0 0
 vemf1_n emf1_n 0 0
 vemf2_p emf2_p 0 0

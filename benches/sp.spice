@@ -5,7 +5,7 @@ ardband-amp differential s-parameters and noise figure
 
 vsupply vdd 0 {vdd}
 vrange range_lo 0 {range_lo*vdd}
-xdut vdd 0 in_p in_n out_p out_n range_lo ardband_amp
+xdut vdd 0 in_p in_n out_p out_n range_lo pd ardband_amp
 
 * balanced emf at each port, one driven at a time
 vemf1_p emf1_p 0 dc 0 ac 0.5

@@ -1,4 +1,4 @@
-.subckt bias_gm vdd vss vbn vbp
+.subckt bias_gm vdd vss vbn vbp pd
 
 * beta multiplier, K = 4
 * every core device is large, because its threshold mismatch sets every gm of the amplifier
@@ -11,13 +11,24 @@ xcore_pk gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 nf=12 ad=17.4 a
 * The pfet mirror needs about 1.25 V of vsg at 1.7 V and -20 C, which leaves xcore_nk about 0.3 V of drain-source voltage above its 0.07 V source.
 
 * start-up, decided by the core's own state
-xstart1 vdd start gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injects into gate_n while start is high
+xstart1 inject start gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injects into gate_n while start is high
 xstart2 sense gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=3 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ half the core current
 xstart3 sense vbp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA with vbp near vdd, under 0.2 uA with vbp at 0.5 to 0.7 V
 xstart4 start sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart5 start sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart6 inject pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ injector switch, off in pd
 
 * sense compares xstart2's copy of the core current with xstart3, whose gate is vbp. With the core dead, xfeed_p is off and vbp sits near vdd, so xstart3 pulls sense low, start goes high and xstart1 injects. Once the core runs, xstart2 could carry 25 uA while xstart3 has fallen with vbp to under 0.2 uA, so sense rises, start falls and xstart1 is off. No node holds the decision, so a supply dip of any depth or length ends as a power-up does.
+
+* power-down
+* The clamps hold both core gates, so the core rests in its zero-current state, and vbp at vdd
+* arms the start-up through xstart3. xstart6 keeps the armed injector out of the clamped gate_n.
+xpd_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclamp_gate_n gate_n pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp_gate_p gate_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclamp_vbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 pF of tail and sink gates in 20 ns
+xclamp_vbp vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbn diode
 xfeed_n vbn gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=3 nf=48 ad=69.6 as=72.5 pd=493.9 ps=514.5 $ 4 x xcore_pk

@@ -1,4 +1,4 @@
-.subckt input_stage vdd vss in_p in_n fb_p fb_n out_p out_n vbn vbp
+.subckt input_stage vdd vss in_p in_n fb_p fb_n out_p out_n vbn vbp pd
 
 * input pair, common centroid
 * 3.3 mA a side at 6 uA/um, gm 54 mS at gm/Id 16.5 for noise
@@ -16,11 +16,23 @@ xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1280 l=0.5 nf=64 ad=185.6 as=19
 xbleed_p out_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=155 l=0.25 nf=10 ad=22.47 as=26.97 pd=157.9 ps=189.5
 xbleed_n out_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=155 l=0.25 nf=10 ad=22.47 as=26.97 pd=157.9 ps=189.5
 
+* header, shared so that its drop and noise are common mode
+* 3.9 mA of RL current, 8 ohm, so about 30 mV at tt
+* pd high opens the only DC path from vdd to the input pins
+xheader load pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=418 ps=438.9
+
+* pin keepers, on only in pd
+* After a power-up with pd high they bring the inputs to vdd less a body-effected
+* threshold, near the resting level, so the wake needs no 61 us recharge. At the
+* resting level they sit in weak inversion.
+xkeep_p vdd pd in_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xkeep_n vdd pd in_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * RL 250 ohm as 2 segments of 500
-xrl_p1 vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xrl_p2 vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xrl_n1 vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xrl_n2 vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xrl_p1 load out_n vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xrl_p2 load out_n vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xrl_n1 load out_p vss sky130_fd_pr__res_high_po w=2.85 l=3.13
+xrl_n2 load out_p vss sky130_fd_pr__res_high_po w=2.85 l=3.13
 
 * Rf 310 ohm, RL width so that Rin tracks RL
 xrf_p1 out_n fb_p vss sky130_fd_pr__res_high_po w=2.85 l=4.18
