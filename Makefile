@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sp power startup loop eye dc model
+BENCHES := sp power startup wake loop eye dc model
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BLOCKS := bias_gm input_stage gain_stage output_driver
@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 MODEL := build/model/ardband_amp.osdi
 
-.PHONY: all test reduce-test signoff layout model parameters eye compression picture bias crossings stages sweeps prbs datasheet clean
+.PHONY: all test reduce-test signoff layout model parameters eye compression picture bias crossings stages sweeps prbs datasheet integration clean
 
 all: layout model
 	rm -rf build/signoff/ardband_amp.sim.*
@@ -67,7 +67,7 @@ CROSSINGS := ss_hot_res_low ff_hot_res_low ss_cold_res_low ff_cold_res_high
 
 crossings:
 	for corner in $(CROSSINGS); do \
-	  for bench in sp startup restart loop; do \
+	  for bench in sp startup restart wake loop; do \
 	    $(SIGNOFF) sim crossings/ardband_amp.toml $$bench --corner $$corner --samples 0 \
 	      --out build/crossings/$$corner.$$bench || exit 1; \
 	  done; \
@@ -112,6 +112,13 @@ datasheet: layout model parameters eye compression
 	command -v gnuplot > /dev/null || { apt-get update && \
 	  DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
 	tclsh scripts/datasheet.tcl -j $(JOBS)
+	tclsh scripts/integration.tcl -j $(JOBS)
+
+# power-down, mode changes, input pad and rejection alone, outside CI
+integration: layout model
+	command -v gnuplot > /dev/null || { apt-get update && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
+	tclsh scripts/integration.tcl -j $(JOBS)
 
 sweeps:
 	mkdir -p build/sweeps

@@ -1,5 +1,6 @@
 ardband-amp output noise and gain from 10 kHz to 1 GHz
 .param vdd=1.8 range_lo=0
+.csparam supply={vdd}
 .include spice/ardband_amp.spice
 .include benches/ports.spice
 
@@ -38,5 +39,11 @@ wrdata noise_gain.txt vin vout
 noise v(port2_p, port2_n) vemf1_p dec 10 10k 1g
 setplot previous
 wrdata noise_output.txt onoise_spectrum
+
+* powered down, where the clamps leave a single operating point
+alter vpd dc = $&supply
+op
+let standby_current = -i(vsupply)
+echo "standby_current = $&standby_current"
 .endc
 .end

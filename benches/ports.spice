@@ -14,3 +14,8 @@ rload_n port2_n emf2_n 50 noisy=0
 
 * powered up
 vpd pd 0 0
+
+* pad and protection capacitance on each input, none unless a design run sets it
+.param input_pad=0
+cinpad_p in_p 0 {input_pad}
+cinpad_n in_n 0 {input_pad}

@@ -33,7 +33,9 @@ rtick tick 0 1k
 
 .control
 set num_threads=1
-save i(vsupply) port2_p port2_n
+set wr_singlescale
+set wr_vecnames
+save i(vsupply) port2_p port2_n in_p out_p
 
 let wake = sleep + hold
 let amplitude = sqrt(8 * 100 * 1e-7) / 2
@@ -46,6 +48,10 @@ let asleep_from = wake - 10e-6
 meas tran idd_asleep avg i(vsupply) from=$&asleep_from to=$&wake
 let pd_idd_ua = -idd_asleep * 1e6
 echo "pd_idd_ua = $&pd_idd_ua"
+
+* pin levels, floating on the coupling capacitors
+meas tran input_asleep_v avg v(in_p) from=$&asleep_from to=$&wake
+meas tran output_asleep_v avg v(out_p) from=$&asleep_from to=$&wake
 
 * woken, the last 0.5 us
 let settled = stop - 0.5e-6
@@ -112,6 +118,17 @@ while index < 250
   end
   let index = index + 1
 end
+* the envelope in dB from its final amplitude, against us after pd falls
+let envelope_db = 20 * log10(envelope / final)
+let after_us = (vector(periods) + 1) * 1e-2
+set run = $curplot
+setplot new
+let after_us = {$run}.after_us
+let envelope_db = {$run}.envelope_db
+setscale after_us
+wrdata wake_envelope.txt envelope_db
+setplot $run
+
 if spread < 0.2 and gain_db > -6
   let wake_us = (last + 1) * 1e-2
   echo "wake_us = $&wake_us"

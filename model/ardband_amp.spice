@@ -1,6 +1,6 @@
 * behavioural stand-in for the transistor subcircuit, with the same pins
-.subckt ardband_amp vdd vss in_p in_n out_p out_n range_lo
-nbehaviour vdd vss in_p in_n out_p out_n range_lo ardband_amp_behaviour
+.subckt ardband_amp vdd vss in_p in_n out_p out_n range_lo pd
+nbehaviour vdd vss in_p in_n out_p out_n range_lo pd ardband_amp_behaviour
 .ends ardband_amp
 
 .model ardband_amp_behaviour ardband_amp
@@ -12,4 +12,4 @@ nbehaviour vdd vss in_p in_n out_p out_n range_lo ardband_amp_behaviour
 + rin_lo={rin_lo} cin_lo={cin_lo} rin_common_lo={rin_common_lo} cin_common_lo={cin_common_lo}
 + rout_lo={rout_lo} cout_lo={cout_lo} swing_lo={swing_lo}
 + noise_white_lo={noise_white_lo} noise_flicker_lo={noise_flicker_lo} noise_exponent_lo={noise_exponent_lo} supply_current_lo={supply_current_lo}
-+ input_common={input_common} output_common={output_common}
++ input_common={input_common} output_common={output_common} supply_current_pd={supply_current_pd}

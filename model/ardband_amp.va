@@ -1,10 +1,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ardband_amp(vdd, vss, in_p, in_n, out_p, out_n, range_lo);
+module ardband_amp(vdd, vss, in_p, in_n, out_p, out_n, range_lo, pd);
     inout vdd, vss, in_p, in_n, out_p, out_n;
-    input range_lo;
-    electrical vdd, vss, in_p, in_n, out_p, out_n, range_lo;
+    input range_lo, pd;
+    electrical vdd, vss, in_p, in_n, out_p, out_n, range_lo, pd;
     electrical input_noisy, section, slope;
 
     // high range
@@ -46,7 +46,10 @@ module ardband_amp(vdd, vss, in_p, in_n, out_p, out_n, range_lo);
     parameter real output_common = 0.9;
     parameter real range_width = 0.05 from (0:inf);
 
-    real select, gain, pole_frequency, quality, zero_frequency;
+    // powered down
+    parameter real supply_current_pd = 1e-9 from [0:inf);
+
+    real select, awake, gain, pole_frequency, quality, zero_frequency;
     real rin, cin, rin_common, cin_common, rout, cout, swing, noise_white, noise_flicker, noise_exponent, supply_current;
     real input_difference, input_level;
     real drive;
@@ -54,6 +57,10 @@ module ardband_amp(vdd, vss, in_p, in_n, out_p, out_n, range_lo);
     analog begin
         // range_lo is a level, read against half the supply
         select = 0.5 * (1.0 + tanh((V(range_lo, vss) - 0.5 * V(vdd, vss)) / range_width));
+
+        // pd is read the same way. Powered down, the pins keep only their
+        // capacitance. The wake itself is not modelled.
+        awake = 0.5 * (1.0 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / range_width));
 
         gain = gain_hi + select * (gain_lo - gain_hi);
         pole_frequency = pole_hi + select * (pole_lo - pole_hi);
@@ -74,8 +81,8 @@ module ardband_amp(vdd, vss, in_p, in_n, out_p, out_n, range_lo);
         // input port as a differential and a common-mode half circuit, each side
         input_difference = 0.5 * V(in_p, in_n);
         input_level = 0.5 * (V(in_p, vss) + V(in_n, vss)) - input_common;
-        I(in_p, vss) <+ input_level / rin_common + input_difference / rin;
-        I(in_n, vss) <+ input_level / rin_common - input_difference / rin;
+        I(in_p, vss) <+ awake * (input_level / rin_common + input_difference / rin);
+        I(in_n, vss) <+ awake * (input_level / rin_common - input_difference / rin);
 
         // The charges go under one ddt. A coefficient times ddt of a variable
         // gets implicit equations in OpenVAF, which stalled the compression run.
@@ -100,9 +107,9 @@ module ardband_amp(vdd, vss, in_p, in_n, out_p, out_n, range_lo);
         drive = swing * tanh(V(section) / swing);
 
         // output port, each side, as a Thevenin source
-        I(out_p, vss) <+ (V(out_p, vss) - output_common - 0.5 * drive) / rout + ddt(cout * V(out_p, vss));
-        I(out_n, vss) <+ (V(out_n, vss) - output_common + 0.5 * drive) / rout + ddt(cout * V(out_n, vss));
+        I(out_p, vss) <+ awake * (V(out_p, vss) - output_common - 0.5 * drive) / rout + ddt(cout * V(out_p, vss));
+        I(out_n, vss) <+ awake * (V(out_n, vss) - output_common + 0.5 * drive) / rout + ddt(cout * V(out_n, vss));
 
-        I(vdd, vss) <+ supply_current;
+        I(vdd, vss) <+ awake * supply_current + (1.0 - awake) * supply_current_pd;
     end
 endmodule

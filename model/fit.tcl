@@ -592,7 +592,8 @@ proc fit::range {directory} {
     lassign [common_mode_load $directory] common_frequency common_reflection
     lassign [input_noise $directory] noise_frequency density
     set point [compression::point [compression::load $directory]]
-    set operating [log_values [file join $directory noise.log] {supply_current input_common output_common}]
+    set operating [log_values [file join $directory noise.log] \
+        {supply_current input_common output_common standby_current}]
 
     set frequency [dict get $data frequency]
     set s21 [dict get $data s21]
@@ -635,6 +636,7 @@ proc fit::write {path corner vdd high low} {
     }
     lappend lines [format ".param input_common = %.6e" [dict get $high input_common]]
     lappend lines [format ".param output_common = %.6e" [dict get $high output_common]]
+    lappend lines [format ".param supply_current_pd = %.6e" [dict get $high standby_current]]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel

@@ -14,7 +14,7 @@ set grid [synthetic::grid 10e6 10e9 50]
 set reference [dict create gain 6.8 pole 3.2e9 quality 0.75 zero -9e9 \
     rin 47.0 cin 0.25e-12 rin_common 420.0 cin_common 0.6e-12 rout 48.0 cout 60e-15 \
     noise_white 0.8e-18 noise_flicker 2e-12 noise_exponent 0.8 swing 0.3 \
-    supply_current 0.02 input_common 1.3 output_common 0.6]
+    supply_current 0.02 input_common 1.3 output_common 0.6 standby_current 3e-9]
 
 proc reflection {impedance} {
     complex::divide [complex::subtract $impedance {100.0 0.0}] [complex::add $impedance {100.0 0.0}]
@@ -102,6 +102,7 @@ proc run_folder {name model {shape {}}} {
     puts $channel "supply_current = $supply_current"
     puts $channel "input_common = $input_common"
     puts $channel "output_common = $output_common"
+    puts $channel "standby_current = $standby_current"
     close $channel
     return $directory
 }
@@ -135,10 +136,10 @@ test fit-1.4 {tanh limit recovered within 1 %} -body {
 } -result 1
 
 test fit-1.5 {operating point carried over} -body {
-    lmap name {supply_current input_common output_common} {
+    lmap name {supply_current input_common output_common standby_current} {
         expr {[dict get $recovered $name] == [dict get $reference $name]}
     }
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test fit-1.6 {a response that the form follows has a small error} -body {
     expr {[dict get $recovered s21_error_db] < 0.01}

@@ -15,11 +15,11 @@ test model-0.1 {the compiled model is there} -body {
 set high [dict create gain 6.8 pole 3.2e9 quality 0.75 zero -9e9 \
     rin 47.0 cin 0.25e-12 rin_common 420.0 cin_common 0.6e-12 rout 48.0 cout 60e-15 swing 0.6 \
     noise_white 0.8e-18 noise_flicker 2e-12 noise_exponent 0.8 \
-    supply_current 0.02 input_common 1.3 output_common 0.6]
+    supply_current 0.02 input_common 1.3 output_common 0.6 standby_current 3e-9]
 set low [dict create gain 2.2 pole 5.6e9 quality 0.35 zero 20e9 \
     rin 52.0 cin 0.3e-12 rin_common 380.0 cin_common 0.45e-12 rout 45.0 cout 100e-15 swing 0.16 \
     noise_white 1.2e-18 noise_flicker 0.0 noise_exponent 1.0 \
-    supply_current 0.021 input_common 1.3 output_common 0.6]
+    supply_current 0.021 input_common 1.3 output_common 0.6 standby_current 3e-9]
 
 set folder [synthetic::folder model]
 set parameters [file join $folder parameters.spice]
@@ -176,11 +176,34 @@ test model-3.2 {low range output P1dB where the limit puts it, within 0.1 dB} -b
 
 test model-4.1 {supply current and pin levels are the fitted ones} -body {
     set directory [through_model noise hi]
-    set values [fit::log_values [file join $directory noise.log] {supply_current input_common output_common}]
+    set values [fit::log_values [file join $directory noise.log] \
+        {supply_current input_common output_common standby_current}]
     list [expr {abs([dict get $values supply_current] - 0.02) < 1e-9}] \
         [expr {abs([dict get $values input_common] - 1.3) < 1e-6}] \
-        [expr {abs([dict get $values output_common] - 0.6) < 1e-6}]
-} -result {1 1 1}
+        [expr {abs([dict get $values output_common] - 0.6) < 1e-6}] \
+        [expr {abs([dict get $values standby_current] - 3e-9) < 1e-12}]
+} -result {1 1 1 1}
+
+# powered down, each output pin pulled 0.3 V off its level through 50 ohm
+proc standby_outputs {level} {
+    global folder parameters
+    set directory [file join $folder standby.$level]
+    set text [join [list "model powered down" \
+        ".include [file join $bench::root model ardband_amp.spice]" ".include $parameters" \
+        "vsupply vdd 0 1.8" "vpd pd 0 $level" \
+        "xdut vdd 0 in_p in_n out_p out_n 0 pd ardband_amp" \
+        "rin_p in_p 0 50" "rin_n in_n 0 50" \
+        "rout_p out_p drive 50" "rout_n out_n drive 50" "vdrive drive 0 0.9" \
+        ".control" "pre_osdi $bench::osdi" "op" \
+        "let output_current = abs(i(vdrive))" "echo \"output_current = \$&output_current\"" \
+        ".endc" ".end"] \n]
+    bench::simulate [list $directory standby $text]
+    dict get [fit::log_values [file join $directory standby.log] output_current] output_current
+}
+
+test model-4.2 {powered down, the outputs drive nothing} -body {
+    list [expr {[standby_outputs 1.8] < 1e-9}] [expr {[standby_outputs 0] > 1e-3}]
+} -result {1 1}
 
 # A zero at 80 GHz with no output capacitance stalled the eye deck's
 # supply ramp while the pole pair's coefficients stood outside their ddt.

@@ -1,0 +1,267 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# list tables
+source model/sweep.tcl
+
+set config signoff/ardband_amp.toml
+set sweep_config crossings/ardband_amp.toml
+set out build/integration
+set jobs 3
+set corners {tt ss_hot ss_cold ff_cold ff_hot}
+
+# input pad capacitances swept, and where
+set pads {0 100f 200f 300f 500f}
+set pad_corners {tt ss_hot}
+
+# mismatch samples of the rejection runs
+set samples 16
+
+# runs, figures and tables
+set generator scripts/integration.tcl
+source scripts/runs.tcl
+
+options $argv
+
+# results of an earlier run feed no plot
+file delete -force $out
+
+# The run folders of one bench in a signoff sim folder, by the values of
+# the given parameters as each deck was simulated. The last .param line of
+# a name is the one ngspice uses.
+proc runs_by {folder bench keys} {
+    set found [dict create]
+    foreach run [glob -nocomplain -type d -directory [file join $folder spec $bench] *] {
+        set text [slurp [file join $run run.sp]]
+        set values {}
+        foreach key $keys {
+            set given [regexp -all -inline -line "^\\.param\\s+$key=(\\S+)\\s*\$" $text]
+            if {![llength $given]} {
+                fail "$run: the deck sets no $key"
+            }
+            lappend values [normal [lindex $given end]]
+        }
+        if {[dict exists $found $values]} {
+            fail "$folder: two runs at $keys = $values"
+        }
+        dict set found $values $run
+    }
+    if {![dict size $found]} {
+        fail "$folder: no run of $bench"
+    }
+    return $found
+}
+
+proc normal {value} {
+    if {[string is double -strict $value]} {
+        return [format %g $value]
+    }
+    return $value
+}
+
+proc run_at {runs values} {
+    set values [lmap value $values {normal $value}]
+    if {![dict exists $runs $values]} {
+        fail "no run at $values (found: [join [dict keys $runs] {; }])"
+    }
+    dict get $runs $values
+}
+
+proc copy_curve {source target} {
+    global out
+    if {![file exists $source] || [file size $source] == 0} {
+        fail "$source: missing or empty"
+    }
+    file mkdir [file join $out curves]
+    file copy -force $source [file join $out curves $target]
+}
+
+set tables {}
+set labels [dict create]
+
+# wake from a 300 us power-down at every corner
+set names {}
+set rows {}
+foreach corner $corners {
+    set name wake_$corner
+    lappend names $name
+    set folder [simulate $name wake [list --corner $corner --samples 0]]
+    set run [file join $folder spec wake $corner]
+    set deck [file join $run run.sp]
+    if {![regexp -line {^\.temp\s+(\S+)} [slurp $deck] -> temp]} {
+        fail "$deck: no temperature"
+    }
+    dict set labels $corner "[conditions $deck], [format %g $temp] C"
+    set figures [figures $run]
+    lappend rows [list [dict get $labels $corner] \
+        [format %.3g [figure $figures $run pd_idd_ua]] \
+        [format %.2f [figure $figures $run wake_us]] \
+        [format %.1f [figure $figures $run idd_ma]] \
+        [format %.2f [figure $figures $run input_asleep_v]] \
+        [format %.2f [figure $figures $run output_asleep_v]]]
+    copy_curve [file join $run wake_envelope.txt] wake_$corner.txt
+}
+set header {conditions "supply current in pd (uA)" "wake (us)" "supply current after waking (mA)" \
+    "input pins in pd (V)" "output pins in pd (V)"}
+set title "Power-down for 300 us and wake with a 100 MHz tone at -40 dBm, high range, extracted layout"
+lappend tables power_down [comment $names]\n\n[sweep::list_table $title $header $rows]
+
+# mode changes, each with its own wake
+set names {}
+set modes {
+    "pd high 1 us" {1u 0 400u 1n} "pd high 50 us" {50u 0 400u 1n} "pd high 300 us" {300u 0 400u 1n}
+    "range_lo raised in pd" {300u 1 400u 1n} "pd high from power-up, 300 us past the ramp" {400u 0 1n 1n}
+}
+set keys {hold toggle sleep}
+set rows {}
+foreach corner $corners {
+    set name modes_$corner
+    lappend names $name
+    set folder [simulate $name wake [list --corner $corner --samples 0 --at hold=1u,50u,300u --at toggle=0,1]]
+    set runs [runs_by $folder wake {hold toggle}]
+    set name held_$corner
+    lappend names $name
+    set folder [simulate $name wake [list --corner $corner --samples 0 --at sleep=1n --at hold=400u]]
+    set held [runs_by $folder wake {hold sleep}]
+    set row [list [dict get $labels $corner]]
+    foreach {mode setting} $modes {
+        lassign $setting hold toggle sleep
+        if {$sleep eq "1n"} {
+            set run [run_at $held [list $hold $sleep]]
+        } else {
+            set run [run_at $runs [list $hold $toggle]]
+        }
+        lappend row [format %.2f [figure [figures $run] $run wake_us]]
+    }
+    lappend rows $row
+}
+
+# Forced steps of 1 ns fail ngspice's step control 10 ms into a run, so the
+# long power-down takes them every 2.5 ns.
+set name long_tt
+lappend names $name
+set folder [simulate $name wake [list --corner tt --samples 0 --at hold=10m --at tick=2.5n]]
+set run [lindex [dict values [runs_by $folder wake {hold tick}]] 0]
+set long [format %.2f [figure [figures $run] $run wake_us]]
+set header [list conditions {*}[lmap {mode setting} $modes {string cat $mode " (us)"}]]
+set title "Wake after each mode change, extracted layout (10 ms in pd at tt: $long us)"
+lappend tables wake_modes [comment $names]\n\n[sweep::list_table $title $header $rows]
+
+# Input pad capacitance. A pad value holds when every binding row of the
+# runs is met at both corners, as signoff judged it.
+set names {}
+set rows {}
+set holds [dict create]
+foreach corner $pad_corners {
+    foreach pad $pads {
+        set name pad_${corner}_$pad
+        lappend names $name
+        set folder [simulate $name sp [list --corner $corner --samples 0 --at input_pad=$pad --at range_lo=0,1]]
+        set met 1
+        foreach row [statuses $folder] {
+            lassign $row about status
+            if {![string match "*stretch*" $status] && ![string match met* $status]} {
+                set met 0
+            }
+        }
+        if {!$met || ([dict exists $holds $pad] && ![dict get $holds $pad])} {
+            dict set holds $pad 0
+        } else {
+            dict set holds $pad 1
+        }
+        set runs [runs_by $folder sp {range_lo}]
+        foreach {range range_name} {0 high 1 low} {
+            set run [run_at $runs [list $range]]
+            set figures [figures $run {run.log post.log}]
+            set femtofarads [expr {[string map {f e-15} $pad] * 1e15}]
+            set s11 [figure $figures $run s11_max_db]
+            set bandwidth [figure $figures $run bw3db_ghz]
+            set noise [figure $figures $run nf_500m_db]
+            lappend rows [list [conditions [file join $run run.sp]] $range_name [format %.0f $femtofarads] \
+                [format %.1f $s11] [format %.2f $bandwidth] [format %.2f $noise] [expr {$met ? "yes" : "no"}]]
+            lappend curve_lines($corner.$range_name) [format "%g %g %g %g" $femtofarads $s11 $bandwidth $noise]
+        }
+    }
+}
+set largest none
+foreach pad $pads {
+    if {![dict get $holds $pad]} {
+        break
+    }
+    set largest $pad
+}
+foreach key [array names curve_lines] {
+    spill [file join $out curves pad_$key.txt] \
+        "# pad (fF), S11 max (dB), bandwidth (GHz), NF at 500 MHz (dB)\n[join $curve_lines($key) \n]\n"
+}
+set header {conditions range "pad on each input (fF)" "S11 max (dB)" "-3 dB bandwidth (GHz)" \
+    "NF at 500 MHz (dB)" "every binding row met"}
+set title "Input pad capacitance, extracted layout, largest with every binding row met at both corners: $largest"
+lappend tables pad [comment $names]\n\n[sweep::list_table $title $header $rows]
+
+# supply and common-mode rejection over mismatch at tt, high range
+set folder [simulate rejection_tt rejection [list --corner tt --samples $samples] $sweep_config]
+set found [llength [glob -type d -directory [file join $folder spec rejection] *]]
+if {$found != $samples} {
+    fail "$folder: $found run folders, $samples asked for"
+}
+set names {psrr_min_db cmrr_min_db supply_max_db common_max_db}
+foreach name $names {
+    set values($name) {}
+}
+for {set sample 1} {$sample <= $samples} {incr sample} {
+    set run [file join $folder spec rejection tt_sample_$sample]
+    set figures [figures $run]
+    foreach name $names {
+        lappend values($name) [figure $figures $run $name]
+    }
+    copy_curve [file join $run rejection.txt] rejection_$sample.txt
+}
+proc median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    expr {([lindex $sorted [expr {($count - 1) / 2}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}
+}
+set rows [list \
+    [list "PSRR, least from 10 MHz to 2 GHz (dB)" \
+        [format %.1f [tcl::mathfunc::min {*}$values(psrr_min_db)]] [format %.1f [median $values(psrr_min_db)]]] \
+    [list "CMRR, least from 10 MHz to 2 GHz (dB)" \
+        [format %.1f [tcl::mathfunc::min {*}$values(cmrr_min_db)]] [format %.1f [median $values(cmrr_min_db)]]] \
+    [list "supply to differential output, largest (dB)" \
+        [format %.1f [tcl::mathfunc::max {*}$values(supply_max_db)]] [format %.1f [median $values(supply_max_db)]]] \
+    [list "common-mode emf to differential output, largest (dB)" \
+        [format %.1f [tcl::mathfunc::max {*}$values(common_max_db)]] [format %.1f [median $values(common_max_db)]]]]
+set header {figure "worst sample" "median sample"}
+set title "Supply and common-mode rejection over $samples mismatch samples, high range, tt, 1.8 V, 27 C, extracted layout"
+lappend tables rejection [comment rejection_tt]\n\n[sweep::list_table $title $header $rows]
+
+foreach {name text} $tables {
+    write_table $name $text
+}
+
+# the plots' key labels
+set lines {}
+foreach corner $corners {
+    lappend lines "label_$corner = \"[dict get $labels $corner]\""
+}
+spill [file join $out labels.gp] [join $lines \n]\n
+
+# gnuplot only warns about a missing or empty data file, so any word on its
+# error output fails the plot
+foreach plot {wake pad rejection} {
+    set script [file join doc plots $plot.gp]
+    set png [file join doc $plot.png]
+    file delete -force $png
+    if {[catch {exec gnuplot $script 2>@1} message] || $message ne ""} {
+        file delete -force $png
+        fail "$script: $message"
+    }
+    if {![file exists $png] || [file size $png] == 0} {
+        fail "$script drew no $png"
+    }
+    puts [format "datasheet: drew %s (%.0f kB)" $png [expr {[file size $png] / 1024.0}]]
+}
+
+foreach {name seconds} $times {
+    puts [format "datasheet: %-20s %4.0f s" $name $seconds]
+}
