@@ -50,11 +50,17 @@ set xdl 4.56
 set xp 8.64
 set xn 16.5
 set xdr 20.58
+set xh 44.5
+set yh 51.3
 
 # followers as spice/output_driver.spice, fingers at the generator's 0.48 um pitch
 set follower_length 0.18
 set follower_nf 12
 set follower_half [expr {$follower_nf / 2.0 * 0.48}]
+
+# header as spice/output_driver.spice, 5 um fingers to fit below the vdd rail
+set header_nf 80
+set header_half [expr {$header_nf / 2.0 * 0.48}]
 
 # channel and output buses
 set sp_lo 31.0
@@ -66,6 +72,14 @@ set op_hi 46.0
 set on_lo 41.2
 set on_hi 42.7
 
+# drain bus above the source bars and below the top cell's vdd risers
+set drain_lo 49.3
+set drain_hi 54.3
+
+# pd clear of vbn and of the top cell's vss risers on the bottom rail
+set pd_x1 51.0
+set pd_x2 52.5
+
 # devices, generated before units are set to microns, which upsets the generators
 set sink [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 20 l 0.5 nf 104 topc 1 botc 0 guard 1]
@@ -75,6 +89,8 @@ set dummy [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 17 l $follower_length nf 2 topc 1 botc 1 guard 0]
 set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
     w 5.73 l 0.83 nx 10 guard 1]
+set header [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w 5 l 0.15 nf $header_nf topc 1 botc 1 guard 1]
 load output_driver
 units microns
 
@@ -84,6 +100,7 @@ place $follower xfollow_p $xp $yf
 place $follower xfollow_n $xn $yf 1
 place $dummy xdummy_right $xdr $yf
 place $resistor xrbt $xr $yr
+place $header xheader $xh $yh
 
 # rails, met1 under met2, stitched
 # met1 rail stops short, 0.28 um from the drain strips (wide metal spacing)
@@ -222,13 +239,13 @@ rect metal2 0 [lindex $in_n_line 0] [expr {$xn - $connector_x1}] [lindex $in_n_l
 rect metal2 [expr {$xn - $connector_x2}] [lindex $in_n_line 0] [expr {$xn - $connector_x1}] $bot_hi
 rect via1 [expr {$xn - $connector_x2 + 0.05}] [expr {$bot_lo + 0.1}] [expr {$xn - $connector_x1 - 0.05}] [expr {$bot_hi - 0.1}]
 
-# follower straps, vdd on the even strips and source on the odd ones
-# the outer strips go to vdd, which keeps diffusion off source_p and source_n
-set straps {vdd 5.3 8.3 source 1.8 4.8 vdd -1.5 1.5 source -4.8 -1.8 vdd -8.3 -5.3}
+# follower straps, drain on the even strips and source on the odd ones
+# the outer strips are drains, which keeps diffusion off source_p and source_n
+set straps {drain 5.3 8.3 source 1.8 4.8 drain -1.5 1.5 source -4.8 -1.8 drain -8.3 -5.3}
 foreach {net lo hi} $straps {
     set ylo [expr {$yf + $lo}]
     set yhi [expr {$yf + $hi}]
-    if {$net eq "vdd"} {
+    if {$net eq "drain"} {
         rect metal2 [expr {$xp - $follower_half - 0.13}] $ylo [expr {$xn + $follower_half + 0.13}] $yhi
     } else {
         rect metal2 [expr {$xp - $follower_half - 0.13}] $ylo [expr {$xp + $follower_half + 0.13}] $yhi
@@ -237,28 +254,28 @@ foreach {net lo hi} $straps {
     foreach xc [list $xp $xn] {
         for {set k 0} {$k <= $follower_nf} {incr k} {
             set x [expr {$xc - $follower_half + 0.48 * $k}]
-            if {($net eq "vdd") == ($k % 2 == 0)} {
+            if {($net eq "drain") == ($k % 2 == 0)} {
                 rect via1 [expr {$x - 0.13}] [expr {$ylo + 0.1}] [expr {$x + 0.13}] [expr {$yhi - 0.1}]
             }
         }
     }
 }
 
-# follower met3 bars, sources down to the channel and vdd up to the rail
+# follower met3 bars, sources down to the channel and drains up to the header bus
 set sp_x1 [expr {$xp - 2.5}]
 set sp_x2 [expr {$xp - 0.3}]
 set sn_x1 [expr {$xn + 0.3}]
 set sn_x2 [expr {$xn + 2.5}]
-set vdd_x1 [expr {$xp + 0.3}]
-set vdd_x2 [expr {$xn - 0.3}]
+set drain_x1 [expr {$xp + 0.3}]
+set drain_x2 [expr {$xn - 0.3}]
 rect metal3 $sp_x1 $sp_lo $sp_x2 [expr {$yf + 4.8}]
 rect metal3 $sn_x1 $sn_lo $sn_x2 [expr {$yf + 4.8}]
-rect metal3 $vdd_x1 [expr {$yf - 8.3}] $vdd_x2 $height
+rect metal3 $drain_x1 [expr {$yf - 8.3}] $drain_x2 $drain_hi
 foreach {net lo hi} $straps {
     set ylo [expr {$yf + $lo + 0.1}]
     set yhi [expr {$yf + $hi - 0.1}]
-    if {$net eq "vdd"} {
-        rect via2 [expr {$vdd_x1 + 0.1}] $ylo [expr {$vdd_x2 - 0.1}] $yhi
+    if {$net eq "drain"} {
+        rect via2 [expr {$drain_x1 + 0.1}] $ylo [expr {$drain_x2 - 0.1}] $yhi
     } else {
         rect via2 [expr {$sp_x1 + 0.1}] $ylo [expr {$sp_x2 - 0.1}] $yhi
         rect via2 [expr {$sn_x1 + 0.1}] $ylo [expr {$sn_x2 - 0.1}] $yhi
@@ -266,7 +283,58 @@ foreach {net lo hi} $straps {
 }
 rect via2 [expr {$sp_x1 + 0.1}] [expr {$sp_lo + 0.1}] [expr {$sp_x2 - 0.1}] [expr {$sp_hi - 0.1}]
 rect via2 [expr {$sn_x1 + 0.1}] [expr {$sn_lo + 0.1}] [expr {$sn_x2 - 0.1}] [expr {$sn_hi - 0.1}]
-rect via2 [expr {$vdd_x1 + 0.1}] [expr {$height - $rail + 0.1}] [expr {$vdd_x2 - 0.1}] [expr {$height - 0.1}]
+
+# header, sources on the even strips up into the vdd rail on a met2 plate
+# drains on the odd strips to a met2 strap under the met3 drain bus
+set header_left [expr {$xh - $header_half}]
+set header_right [expr {$xh + $header_half}]
+set header_drain_lo [expr {$yh - 2.4}]
+set header_drain_hi [expr {$yh - 0.3}]
+set header_source_lo [expr {$yh + 0.3}]
+rect metal2 [expr {$header_left - 0.2}] $header_drain_lo [expr {$header_right + 0.2}] $header_drain_hi
+rect metal2 [expr {$header_left - 0.2}] $header_source_lo [expr {$header_right + 0.2}] [expr {$height - $rail}]
+
+# the strips are 0.23 wide, so met1 is widened past the ends of each via
+for {set k 0} {$k <= $header_nf} {incr k} {
+    set x [expr {$header_left + 0.48 * $k}]
+    if {$k % 2 == 0} {
+        set lo [expr {$header_source_lo + 0.1}]
+        set hi [expr {$yh + 2.4}]
+    } else {
+        set lo [expr {$header_drain_lo + 0.1}]
+        set hi [expr {$header_drain_hi - 0.1}]
+    }
+    rect metal1 [expr {$x - 0.13}] [expr {$lo - 0.05}] [expr {$x + 0.13}] [expr {$hi + 0.05}]
+    rect via1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] $hi
+}
+
+# drain bus on met3 from the header to the followers' middle bar
+rect metal3 $drain_x1 $drain_lo [expr {$header_right + 0.2}] $drain_hi
+rect via2 [expr {$header_left - 0.1}] [expr {$drain_lo + 0.1}] [expr {$header_right + 0.1}] [expr {$header_drain_hi - 0.1}]
+
+# header well ring to the vdd rail along its top side
+rect mcon [expr {$header_left - 0.4}] [expr {$yh + 3.245}] [expr {$header_right + 0.4}] [expr {$yh + 3.415}]
+# 0.28 um above the top gate strap, wide metal spacing to the rail
+rect metal1 [expr {$header_left - 0.75}] [expr {$yh + 3.215}] [expr {$header_right + 0.75}] [expr {$height - $rail}]
+
+# header gate straps over the contacts, joined at both ends outside the strips
+set header_bottom_lo [expr {$yh - 2.935}]
+set header_bottom_hi [expr {$yh - 2.705}]
+set header_top_lo [expr {$yh + 2.705}]
+set header_top_hi [expr {$yh + 2.935}]
+rect metal1 [expr {$header_left - 0.75}] $header_bottom_lo [expr {$header_right + 0.75}] $header_bottom_hi
+rect metal1 [expr {$header_left - 0.75}] $header_top_lo [expr {$header_right + 0.75}] $header_top_hi
+rect metal1 [expr {$header_left - 0.75}] $header_bottom_lo [expr {$header_left - 0.3}] $header_top_hi
+rect metal1 [expr {$header_right + 0.3}] $header_bottom_lo [expr {$header_right + 0.75}] $header_top_hi
+
+# pd from the bottom edge to the header's bottom gate strap
+set pd_lo [expr {$yh - 4.9}]
+set pd_hi [expr {$yh - 2.8}]
+rect metal3 $pd_x1 0 $pd_x2 $pd_hi
+rect metal2 [expr {$pd_x1 - 0.1}] $pd_lo [expr {$pd_x2 + 0.1}] $pd_hi
+rect metal1 [expr {$pd_x1 - 0.1}] $pd_lo [expr {$pd_x2 + 0.1}] $header_bottom_hi
+rect via1 $pd_x1 [expr {$pd_lo + 0.1}] [expr {$pd_x1 + 0.7}] [expr {$pd_hi - 0.1}]
+rect via2 [expr {$pd_x1 + 0.8}] [expr {$pd_lo + 0.1}] [expr {$pd_x2 - 0.1}] [expr {$pd_hi - 0.1}]
 
 # resistors D P N N P P N N P D, heads at 0.39 to 2.435 um from the row centre
 set order {d p n n p p n n p d}
@@ -319,6 +387,7 @@ pin in_n metal2 0 [lindex $in_n_line 0] 1.0 [lindex $in_n_line 1] 4
 pin out_p metal2 [expr {$width - 1.0}] $op_lo $width $op_hi 5
 pin out_n metal2 [expr {$width - 1.0}] $on_lo $width $on_hi 6
 pin vbn metal3 $vbn_x1 0 $vbn_x2 1.0 7
+pin pd metal3 $pd_x1 0 $pd_x2 1.0 8
 
 box 0 0 ${width}um ${height}um
 gds write output_driver.gds

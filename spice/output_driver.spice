@@ -2,15 +2,17 @@
 
 * source followers
 * L 0.18 for the same reason as the gain pair, and its ro is four times that at 0.15
-* the outer strips are the drains on vdd, so the source has the six inner ones
+* the outer strips are the drains, so the source has the six inner ones
 * 5.2 mA a side, gm 53 mS, 17 ohm out with gmb and gds
 xfollow_p drain in_p source_p vss sky130_fd_pr__nfet_01v8 w=204 l=0.18 nf=12 ad=34.51 as=29.58 pd=242.1 ps=207.5
 xfollow_n drain in_n source_n vss sky130_fd_pr__nfet_01v8 w=204 l=0.18 nf=12 ad=34.51 as=29.58 pd=242.1 ps=207.5
 
 * header in both drains, off in pd, so that RD cannot lift the followers
 * into the output capacitors while the sinks are off
-* 10.4 mA at 8 ohm, 80 mV that the followers' 0.6 V of margin takes
-xheader drain pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=418 ps=438.9
+* 10.4 mA at 8.7 ohm, 91 mV at tt that the followers' 0.6 V of margin takes
+* 80 fingers of 5 um fit between the outputs and the vdd rail
+* the outer strips are the source
+xheader drain pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
 
 * sink 5.2 mA, 50 times the bias diode
 xsink_p source_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055
