@@ -75,6 +75,12 @@ set bleed_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 15.5 l 0.25 nf 10 topc 1 botc 1 guard 0 viasrc 40]
 set bleed_dummy_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 15.5 l 0.25 nf 2 topc 1 botc 1 guard 0]
+# Under 0.26 um length the generator contacts the fingers at alternate
+# ends, so the header needs a gate bar on each side.
+set header_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w 5 l 0.15 nf 80 topc 1 botc 1 guard 0]
+set keeper_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 10 l 0.15 nf 1 topc 1 botc 1 guard 0]
 set rl_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 \
     l 3.13 guard 0]
 set rf_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 \
@@ -345,6 +351,12 @@ tap p $res_ring_x0 [expr {$base + 15.2}] $res_ring_x1 [expr {$base + 15.8}] 0
 rect mcon [expr {$res_ring_x0 + 0.215}] [expr {$base + 15.415}] [expr {$res_ring_x0 + 0.385}] [expr {$base + 15.585}]
 rect mcon [expr {$res_ring_x1 - 0.385}] [expr {$base + 15.415}] [expr {$res_ring_x1 - 0.215}] [expr {$base + 15.585}]
 
+# load bus under the header, about 1 um clear of the fb buses
+# The header's top gate bar keeps 0.28 um from the rail, the spacing
+# to met1 wider than 3 um.
+set yh [expr {$height - $rail - 3.22}]
+set load_bus [list [expr {$yh - 4.0}] [expr {$yh - 0.15}]]
+
 set out_far [list [expr {$base + 1.0}] [expr {$base + 2.2}]]
 set out_near [list [expr {$base + 2.5}] [expr {$base + 3.7}]]
 set fb_near [list [expr {$base + 12.5}] [expr {$base + 13.5}]]
@@ -376,9 +388,13 @@ for {set k 0} {$k < 10} {incr k} {
     if {[string range $kind 0 1] eq "RL"} {
         place $rl_cell $x $yrl
         set bottom [expr {$yrl - 3.585}]
-        # top to vdd, necked where it crosses the fb buses
+        # top to the load bus, necked where it crosses the fb buses
+        # 1.2 um of met1 and 14 vias for 2.5 mA, twice the ff_cold share
+        set landing [lindex $load_bus 0]
         rect m1 $x0 [expr {$yrl + 1.54}] $x1 [expr {[lindex $fb_near 0] - 0.3}]
-        rect m1 [expr {$x - 0.5}] [expr {[lindex $fb_near 0] - 0.3}] [expr {$x + 0.5}] [expr {$height - $rail + 0.5}]
+        rect m1 [expr {$x - 0.6}] [expr {[lindex $fb_near 0] - 0.3}] [expr {$x + 0.6}] [expr {$landing - 0.5}]
+        rect m1 [expr {$x - 1.2}] [expr {$landing - 0.5}] [expr {$x + 1.2}] [expr {$landing + 0.9}]
+        via1 [expr {$x - 1.1}] [expr {$landing + 0.05}] [expr {$x + 1.1}] [expr {$landing + 0.85}]
     } else {
         place $rf_cell $x $yrf
         set bottom [expr {$yrf - 4.11}]
@@ -403,6 +419,66 @@ for {set k 0} {$k < 10} {incr k} {
     }
     via1 [expr {$x0 + 0.03}] [expr {[lindex $bus 0] + 0.1}] [expr {$x1 - 0.03}] [expr {[lindex $bus 1] - 0.1}]
 }
+
+# header
+
+# centred on the resistor row, so that both sides see the same bus
+# drains low onto the load bus, sources high onto a strap into the rail
+set xh [expr {$rx0 + 4.5 * $rpitch}]
+set hpitch 0.48
+place $header_cell $xh $yh
+for {set j -40} {$j <= 40} {incr j} {
+    set x [expr {$xh + $j * $hpitch}]
+    if {$j % 2 == 0} {
+        via1 [expr {$x - 0.13}] [expr {$yh + 0.25}] [expr {$x + 0.13}] [expr {$yh + 2.35}]
+    } else {
+        via1 [expr {$x - 0.13}] [expr {$yh - 2.35}] [expr {$x + 0.13}] [expr {$yh - 0.25}]
+    }
+}
+# 3.85 um of met2 for 10 mA, twice the ff_cold current
+set hx0 [expr {$xh - 19.35}]
+set hx1 [expr {$xh + 19.35}]
+rect m2 $hx0 [lindex $load_bus 0] $hx1 [lindex $load_bus 1]
+rect m2 $hx0 [expr {$yh + 0.15}] $hx1 [expr {$height - $rail}]
+
+# gate bars over the pads, joined at the left end
+set hgx0 [expr {$xh - 19.95}]
+set hgx1 [expr {$xh + 19.105}]
+rect m1 $hgx0 [expr {$yh - 2.935}] $hgx1 [expr {$yh - 2.705}]
+rect m1 $hgx0 [expr {$yh + 2.705}] $hgx1 [expr {$yh + 2.935}]
+rect m1 $hgx0 [expr {$yh - 2.935}] [expr {$xh - 19.65}] [expr {$yh + 2.935}]
+
+# body tap under the rail
+rect nwell [expr {$xh - 19.525}] [expr {$yh - 3.0}] [expr {$xh + 19.525}] [expr {$height - $rail + 1.1}]
+tap n [expr {$xh - 19.3}] [expr {$height - $rail + 0.3}] [expr {$xh + 19.3}] [expr {$height - $rail + 0.9}]
+
+# keepers
+
+# one beside each input pin, the same way round
+# the drain reaches the vdd line on li under the pd line
+set xk 2.0
+set vdd_line {0.1 0.5}
+set pd_line {0.8 1.3}
+foreach y [list $y1 $y2] {
+    place $keeper_cell $xk $y
+    via1 [expr {$xk + 0.09}] [expr {$y - 0.6}] [expr {$xk + 0.35}] [expr {$y + 0.6}]
+    rect li [lindex $vdd_line 0] [expr {$y - 0.3}] [expr {$xk - 0.2}] [expr {$y + 0.3}]
+    rect mcon 0.215 [expr {$y - 0.25}] 0.385 [expr {$y + 0.25}]
+    foreach s {1 -1} {
+        set a [expr {$y + $s * 5.16}]
+        set b [expr {$y + $s * 5.39}]
+        rect m1 [lindex $pd_line 0] [expr {min($a,$b)}] [expr {$xk + 0.145}] [expr {max($a,$b)}]
+    }
+}
+rect m1 [lindex $vdd_line 0] [expr {$y1 - 0.3}] [lindex $vdd_line 1] [expr {$height - $rail}]
+
+# pd up the left edge to the keepers and the header's gate bars
+set xpd 1.0
+rect m3 [expr {$xpd - 0.5}] 0 [expr {$xpd + 0.5}] 5.1
+via2 [expr {$xpd - 0.4}] 4.5 [expr {$xpd + 0.4}] 5.0
+via1 [expr {$xpd - 0.35}] 4.5 [expr {$xpd + 0.35}] 5.0
+rect m1 [lindex $pd_line 0] 4.45 [lindex $pd_line 1] [expr {$yh + 0.3}]
+rect m1 [lindex $pd_line 0] [expr {$yh - 0.3}] [expr {$xh - 19.65}] [expr {$yh + 0.3}]
 
 # bleeds
 
@@ -492,6 +568,7 @@ pin out_p m2 [expr {$width - 1.0}] [expr {$y1 - 4.3}] $width [expr {$y1 - 2.3}]
 pin out_n m2 [expr {$width - 1.0}] [expr {$y2 - 4.3}] $width [expr {$y2 - 2.3}]
 pin vbn m3 [expr {$xvbn - 1.0}] 0 [expr {$xvbn + 1.0}] 1.0
 pin vbp m3 [expr {$xvbp - 0.8}] 0 [expr {$xvbp + 0.8}] 1.0
+pin pd m3 [expr {$xpd - 0.5}] 0 [expr {$xpd + 0.5}] 1.0
 pin vss m2 0 0 $width $rail
 pin vdd m2 0 [expr {$height - $rail}] $width $height
 

@@ -19,7 +19,8 @@ xbleed_n out_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=155 l=0.25 nf=10 ad=22.47 a
 * header, shared so that its drop and noise are common mode
 * 3.9 mA of RL current, 8 ohm, so about 30 mV at tt
 * pd high opens the only DC path from vdd to the input pins
-xheader load pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=418 ps=438.9
+* drawn as 80 fingers of 5 um to fit between the resistors and the vdd rail
+xheader load pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=66 as=67.45 pd=426.4 ps=436.98
 
 * pin keepers, on only in pd
 * After a power-up with pd high they bring the inputs to vdd less a body-effected
