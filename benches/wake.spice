@@ -40,7 +40,7 @@ save i(vsupply) port2_p port2_n in_p out_p
 let wake = sleep + hold
 let amplitude = sqrt(8 * 100 * 1e-7) / 2
 let start = wake - 0.1e-6
-let stop = wake + 3.1e-6
+let stop = wake + 3.6e-6
 tran 1u $&stop
 
 * powered down, the last 10 us

@@ -103,6 +103,16 @@ rect m3 163.4 -2.5 164.4 0.5
 via2 163.5 -2.4 164.3 -1.6
 rect m2 163.4 -2.5 $right -1.5
 
+# pd from the left edge on met2 under the vbn bus, a met3 riser onto each block's pin
+set pd_bus {-6.5 -5.5}
+rect m2 $left [lindex $pd_bus 0] 231.94 [lindex $pd_bus 1]
+foreach {x0 x1 y0 y1} [list 0.5 1.5 [lindex $pd_bus 0] 1.0 \
+    BIAS_PD [expr {$y_bias + 69.0}] [lindex $pd_bus 1] \
+    230.44 231.94 [lindex $pd_bus 0] [expr {$y_driver + 1.0}]] {
+    rect m3 $x0 $y0 $x1 $y1
+    via2 [expr {$x0 + 0.1}] [expr {[lindex $pd_bus 0] + 0.1}] [expr {$x1 - 0.1}] [expr {[lindex $pd_bus 1] - 0.1}]
+}
+
 # The chain's 28 mA at ff_cold leaves through a met4 strap over the vss
 # rails, not along them, because each rail carries only its own block.
 # met4 gives 6.8 mA/um, so 10 um keeps a factor of two.
@@ -152,6 +162,7 @@ pin in_n m2 $left 56.65 [expr {$left + 1.0}] 58.15
 pin out_p m2 [expr {$right - 1.0}] 51.66 $right 53.16
 pin out_n m2 [expr {$right - 1.0}] 48.36 $right 49.86
 pin range_lo m2 [expr {$right - 1.0}] -2.5 $right -1.5
+pin pd m2 $left [lindex $pd_bus 0] [expr {$left + 1.0}] [lindex $pd_bus 1]
 pin vdd m4 -2.0 96.0 6.0 104.0
 pin vss m4 -2.0 -6.0 6.0 4.0
 

@@ -14,6 +14,13 @@ xfollow_n drain in_n source_n vss sky130_fd_pr__nfet_01v8 w=204 l=0.18 nf=12 ad=
 * the outer strips are the source
 xheader drain pd vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
 
+* drain clamp, on in pd
+* The header still leaks a few uA hot, which the followers, their gates lifted
+* by RD, would carry into the output capacitors, raising the pins to 1.3 V over
+* 100 ms at ff_hot. The clamp takes the leakage to vss and lets the pins fall
+* to vss through the followers instead.
+xclamp_drain drain pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * sink 5.2 mA, 50 times the bias diode
 xsink_p source_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055
 xsink_n source_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055
