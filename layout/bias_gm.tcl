@@ -85,8 +85,22 @@ set start5_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 0.42 l 0.5 nf 1 topc 1 botc 1 guard 0]
 set start4_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 0.42 l 0.5 nf 1 topc 1 botc 1 guard 0]
+set start6_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w 2 l 0.15 nf 1 topc 1 botc 0 guard 0]
 set diode_p_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 5 l 0.25 nf 2 topc 1 botc 1 guard 0]
+set pd_n_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 0.5 l 0.15 nf 1 topc 1 botc 0 guard 0]
+set pd_p_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w 1 l 0.15 nf 1 topc 1 botc 0 guard 0]
+set clamp_gate_n_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 1 l 0.15 nf 1 topc 1 botc 0 guard 0]
+set clamp_gate_p_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w 2 l 0.15 nf 1 topc 1 botc 0 guard 0]
+set clamp_vbn_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 4 l 0.15 nf 1 topc 1 botc 0 guard 0]
+set clamp_vbp_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+    w 4 l 0.15 nf 1 topc 1 botc 0 guard 0]
 set decap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
 
 load bias_gm
@@ -98,6 +112,11 @@ set shift 61.0
 set width [expr {215.3 + $shift}]
 set height 70.0
 set rail 2.0
+
+# power-down row over the core row, its top gate contacts at this height,
+# and inject crossing from the start-up to xstart6 on met4 at this one
+set pd_gate_y 27.6
+set inject_y 26.325
 
 # bus area between the nmos and pmos groups, met2
 set bus_x0 20.0
@@ -463,7 +482,7 @@ via1 110.85 [expr {$y5 + 0.85}] 111.15 [expr {$y5 + 1.15}]
 rect m2 110.79 [expr {$y5 + 0.75}] 126.91 [expr {$y5 + 1.25}]
 via2 126.15 [expr {$y5 + 0.8}] 126.75 [expr {$y5 + 1.2}]
 
-# xstart1 source up to gate_n, drain to the vdd spine
+# xstart1 source up to gate_n, drain to the inject spine
 rect m1 115.28 [expr {$y5 - 0.5}] 116.3 [expr {$y5 + 0.5}]
 rect m1 115.9 [expr {$y5 - 0.5}] 116.3 [expr {$y5 + 2.2}]
 via1 115.95 [expr {$y5 + 1.7}] 116.25 [expr {$y5 + 2.0}]
@@ -512,7 +531,10 @@ via2 126.15 [expr {$yq + 0.8}] 126.75 [expr {$yq + 1.1}]
 
 # start-up spines on met3
 rect m3 [expr {$start_x - 0.4}] 5.75 [expr {$start_x + 0.4}] [expr {$yq - 0.7}]
-rect m3 [expr {$vdd_x - 0.4}] [expr {$y5 - 0.5}] [expr {$vdd_x + 0.4}] $height
+# the vdd spine's foot is inject, over to xstart6 on met4
+rect m3 [expr {$vdd_x - 0.4}] [expr {$y5 - 0.5}] [expr {$vdd_x + 0.4}] [expr {$inject_y + 0.3}]
+via3 [expr {$vdd_x - 0.2}] [expr {$inject_y - 0.2}] [expr {$vdd_x + 0.2}] [expr {$inject_y + 0.2}]
+rect m3 [expr {$vdd_x - 0.4}] [expr {$inject_y + 0.6}] [expr {$vdd_x + 0.4}] $height
 via2 [expr {$vdd_x - 0.25}] [expr {$height - $rail + 0.3}] [expr {$vdd_x + 0.25}] [expr {$height - 0.3}]
 rect m3 [expr {$sense_x - 0.4}] [expr {$y3 - 0.45}] [expr {$sense_x + 0.4}] [expr {$yq + 1.23}]
 bus_via2 $sense_x $sense_bus
@@ -562,6 +584,126 @@ foreach x [list $xc_left $xc_right] s {1 -1} {
 
 set dx 0.0
 
+# power-down
+
+# drawn unshifted, over the right end of the core row
+# pmos in their own well at the left, nmos at the right beside a vss riser,
+# all tops aligned so that each group's top gate contacts meet one bar
+set pd_ring_y0 21.6
+set pd_ring_y1 30.6
+set pd_bar [list [expr {$pd_gate_y + 0.6}] [expr {$pd_gate_y + 0.9}]]
+
+proc pd_centre {w} { global pd_gate_y ; return [expr {$pd_gate_y - $w / 2.0 - 0.275}] }
+
+# without a bottom gate contact the kit centres the cell on its box,
+# which leaves the diffusion this far below the origin
+array set pd_lift {n 0.155 p 0.18}
+proc pd_place {cell kind x w} {
+    global pd_lift
+    place $cell $x [expr {[pd_centre $w] + $pd_lift($kind)}]
+}
+
+# strip on one side out to a strap down into the ring
+proc pd_source {x w side} {
+    global pd_ring_y0
+    set y [pd_centre $w]
+    set a [expr {$x + $side * 0.105}]
+    set b [expr {$x + $side * 1.2}]
+    rect m1 [expr {min($a, $b)}] [expr {$y - 0.21}] [expr {max($a, $b)}] [expr {$y + 0.21}]
+    set a [expr {$x + $side * 0.8}]
+    rect m1 [expr {min($a, $b)}] [expr {$pd_ring_y0 + 0.3}] [expr {max($a, $b)}] [expr {$y + 0.21}]
+}
+
+# strip on the other side out to a pad, returns the pad's centre
+proc pd_drain {x w side} {
+    set y [pd_centre $w]
+    set a [expr {$x + $side * 0.105}]
+    set b [expr {$x + $side * 1.3}]
+    rect m1 [expr {min($a, $b)}] [expr {$y - 0.21}] [expr {max($a, $b)}] [expr {$y + 0.21}]
+    set a [expr {$x + $side * 0.7}]
+    rect m1 [expr {min($a, $b)}] [expr {$y - 0.3}] [expr {max($a, $b)}] [expr {$y + 0.3}]
+    return [expr {$x + $side * 1.0}]
+}
+
+# top gate contact up to the bar or higher
+proc pd_gate {x {top 0}} {
+    global pd_gate_y pd_bar
+    if {$top == 0} { set top [lindex $pd_bar 1] }
+    rect m1 [expr {$x - 0.145}] [expr {$pd_gate_y - 0.115}] [expr {$x + 0.145}] $top
+}
+
+# pad up to m3 and down to a bus
+proc pd_riser {x y bus} {
+    stack12 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.4}] [lindex $bus 0] [expr {$x + 0.4}] [expr {$y + 0.22}]
+    bus_via2 $x $bus
+}
+
+# pmos, xstart6 and xpd_p on pd, the clamps on pd_b
+ring n 133.4 $pd_ring_y0 146.8 $pd_ring_y1
+rect nwell 133.0 [expr {$pd_ring_y0 - 0.4}] 147.2 [expr {$pd_ring_y1 + 0.4}]
+rect m1 133.4 $pd_ring_y1 134.4 [expr {$height - $rail}]
+foreach {cell x w} [list $start6_cell 135.5 2 $pd_p_cell 138.5 1 \
+        $clamp_gate_p_cell 141.5 2 $clamp_vbp_cell 144.5 4] {
+    pd_place $cell p $x $w
+    pd_source $x $w -1
+    set pad($x) [pd_drain $x $w 1]
+    pd_gate $x
+}
+rect m1 135.355 [lindex $pd_bar 0] 138.645 [lindex $pd_bar 1]
+rect m1 139.2 [lindex $pd_bar 0] 144.645 [lindex $pd_bar 1]
+
+# xpd_p drain straight up into the pd_b bar
+rect m1 139.2 [pd_centre 1] 139.8 [lindex $pd_bar 1]
+
+# xstart6 drain onto the inject crossing
+set y [pd_centre 2]
+stack12 [expr {$pad(135.5) - 0.15}] [expr {$y - 0.15}] [expr {$pad(135.5) + 0.15}] [expr {$y + 0.15}]
+via3 [expr {$pad(135.5) - 0.2}] [expr {$y - 0.2}] [expr {$pad(135.5) + 0.2}] [expr {$y + 0.2}]
+rect m4 [expr {$pad(135.5) - 0.27}] [expr {$inject_y - 0.3}] [expr {$vdd_x + $shift + 0.27}] [expr {$inject_y + 0.3}]
+
+pd_riser $pad(141.5) [pd_centre 2] $gate_p_bus
+pd_riser $pad(144.5) [pd_centre 4] $vbp_bus
+
+# nmos, all on pd, xpd_n with its drain on the left strip facing the pmos
+ring p 155.6 $pd_ring_y0 165.4 $pd_ring_y1
+pd_place $pd_n_cell n 157.8 0.5
+pd_source 157.8 0.5 1
+set pad(157.8) [pd_drain 157.8 0.5 -1]
+foreach {cell x w} [list $clamp_gate_n_cell 160.2 1 $clamp_vbn_cell 163.0 4] {
+    pd_place $cell n $x $w
+    pd_source $x $w -1
+    set pad($x) [pd_drain $x $w 1]
+}
+foreach x {157.8 163.0} { pd_gate $x }
+rect m1 157.655 [lindex $pd_bar 0] 163.145 [lindex $pd_bar 1]
+pd_riser $pad(160.2) [pd_centre 1] $gate_n_bus
+pd_riser $pad(163.0) [pd_centre 4] $vbn_bus
+
+# vss riser in the slot between the core ring and the start-up ring
+rect m3 166.25 0.3 167.25 23.8
+via2 166.35 0.5 167.15 1.5
+rect m1 164.8 22.8 167.3 23.8
+stack12 166.45 23.0 167.05 23.6
+
+# pd_b from the pmos gate bar over to xpd_n on met2
+set y [pd_centre 0.5]
+via1 144.35 [lindex $pd_bar 0] 144.65 [lindex $pd_bar 1]
+rect m2 144.29 [expr {[lindex $pd_bar 0] - 0.06}] 157.01 [expr {[lindex $pd_bar 1] + 0.06}]
+via1 [expr {$pad(157.8) - 0.15}] [expr {$y - 0.15}] [expr {$pad(157.8) + 0.15}] [expr {$y + 0.15}]
+rect m2 [expr {$pad(157.8) - 0.21}] [expr {$y - 0.21}] [expr {$pad(157.8) + 0.21}] [lindex $pd_bar 1]
+
+# pd on met2 above the bars, from the pin on met3
+set y [expr {[lindex $pd_bar 1] + 0.8}]
+rect m1 136.85 [lindex $pd_bar 0] 137.15 $y
+via1 136.85 [expr {$y - 0.15}] 137.15 [expr {$y + 0.15}]
+pd_gate 160.2 [expr {$y + 0.21}]
+via1 160.05 [expr {$y - 0.15}] 160.35 [expr {$y + 0.15}]
+rect m2 136.79 [expr {$y - 0.21}] 160.41 [expr {$y + 0.21}]
+set pd_x 150.0
+via2 [expr {$pd_x - 0.15}] [expr {$y - 0.15}] [expr {$pd_x + 0.15}] [expr {$y + 0.15}]
+rect m3 [expr {$pd_x - 0.6}] [expr {$y - 0.22}] [expr {$pd_x + 0.6}] $height
+
 # internal nets named for the benches
 proc name_net {name layer x0 y0 x1 y1} {
     box values [i $x0] [i $y0] [i $x1] [i $y1]
@@ -578,6 +720,7 @@ pin vdd m2 0 [expr {$height - $rail}] $width $height
 pin vss m2 0 0 $width $rail
 pin vbn m3 [expr {$pv_vbn - 0.6}] [expr {$height - 1.0}] [expr {$pv_vbn + 0.6}] $height
 pin vbp m3 [expr {$pv_vbp - 0.6}] [expr {$height - 1.0}] [expr {$pv_vbp + 0.6}] $height
+pin pd m3 [expr {$pd_x - 0.6}] [expr {$height - 1.0}] [expr {$pd_x + 0.6}] $height
 
 select clear
 gds write bias_gm.gds
