@@ -107,6 +107,7 @@ rect m2 163.4 -2.5 $right -1.5
 set pd_bus {-6.5 -5.5}
 rect m2 $left [lindex $pd_bus 0] 231.94 [lindex $pd_bus 1]
 foreach {x0 x1 y0 y1} [list 0.5 1.5 [lindex $pd_bus 0] 1.0 \
+    149.4 150.6 [expr {$y_bias + 69.0}] [lindex $pd_bus 1] \
     230.44 231.94 [lindex $pd_bus 0] [expr {$y_driver + 1.0}]] {
     rect m3 $x0 $y0 $x1 $y1
     via2 [expr {$x0 + 0.1}] [expr {[lindex $pd_bus 0] + 0.1}] [expr {$x1 - 0.1}] [expr {[lindex $pd_bus 1] - 0.1}]
