@@ -52,6 +52,8 @@ set xn 16.5
 set xdr 20.58
 set xh 44.5
 set yh 51.3
+set xclamp 66.2
+set yclamp 50.0
 
 # followers as spice/output_driver.spice, fingers at the generator's 0.48 um pitch
 set follower_length 0.18
@@ -91,6 +93,8 @@ set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 \
     w 5.73 l 0.83 nx 10 guard 1]
 set header [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
     w 5 l 0.15 nf $header_nf topc 1 botc 1 guard 1]
+set clamp [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 2 l 0.15 nf 1 topc 1 botc 0 guard 1]
 load output_driver
 units microns
 
@@ -101,6 +105,7 @@ place $follower xfollow_n $xn $yf 1
 place $dummy xdummy_right $xdr $yf
 place $resistor xrbt $xr $yr
 place $header xheader $xh $yh
+place $clamp xclamp_drain $xclamp $yclamp
 
 # rails, met1 under met2, stitched
 # met1 rail stops short, 0.28 um from the drain strips (wide metal spacing)
@@ -335,6 +340,37 @@ rect metal2 [expr {$pd_x1 - 0.1}] $pd_lo [expr {$pd_x2 + 0.1}] $pd_hi
 rect metal1 [expr {$pd_x1 - 0.1}] $pd_lo [expr {$pd_x2 + 0.1}] $header_bottom_hi
 rect via1 $pd_x1 [expr {$pd_lo + 0.1}] [expr {$pd_x1 + 0.7}] [expr {$pd_hi - 0.1}]
 rect via2 [expr {$pd_x1 + 0.8}] [expr {$pd_lo + 0.1}] [expr {$pd_x2 - 0.1}] [expr {$pd_hi - 0.1}]
+
+# drain clamp right of the header, drain on the left strip and source on the right
+set clamp_drain [expr {$xclamp - 0.22}]
+set clamp_source [expr {$xclamp + 0.22}]
+
+# drain onto the header's met2 strap
+set clamp_drain_lo [expr {$yclamp - 0.9}]
+set clamp_drain_hi [expr {$yclamp + 0.6}]
+rect metal2 [expr {$header_right + 0.2}] $header_drain_lo [expr {$clamp_drain + 0.13}] $header_drain_hi
+rect metal1 [expr {$clamp_drain - 0.13}] [expr {$clamp_drain_lo - 0.05}] [expr {$clamp_drain + 0.13}] [expr {$clamp_drain_hi + 0.05}]
+rect via1 [expr {$clamp_drain - 0.13}] $clamp_drain_lo [expr {$clamp_drain + 0.13}] $clamp_drain_hi
+
+# gate to the header's gate strap, which carries pd
+rect metal1 [expr {$header_right + 0.3}] [expr {$yclamp + 1.005}] [expr {$xclamp + 0.145}] [expr {$yclamp + 1.235}]
+
+# source and guard ring to the vss rail on a met3 riser
+# the riser keeps clear of the top cell's vss drop, which ends at x 68.63
+set clamp_riser_x1 69.0
+set clamp_riser_x2 70.3
+set clamp_source_lo [expr {$yclamp - 0.9}]
+set clamp_source_hi [expr {$yclamp + 0.4}]
+rect metal1 [expr {$clamp_source - 0.115}] $clamp_source_lo $clamp_riser_x2 $clamp_source_hi
+rect mcon [expr {$xclamp + 0.705}] [expr {$clamp_source_lo + 0.1}] [expr {$xclamp + 0.875}] [expr {$clamp_source_hi - 0.1}]
+rect metal2 $clamp_riser_x1 $clamp_source_lo $clamp_riser_x2 $clamp_source_hi
+rect via1 [expr {$clamp_riser_x1 + 0.05}] [expr {$clamp_source_lo + 0.1}] [expr {$clamp_riser_x1 + 0.55}] [expr {$clamp_source_hi - 0.1}]
+rect via2 [expr {$clamp_riser_x1 + 0.65}] [expr {$clamp_source_lo + 0.1}] [expr {$clamp_riser_x2 - 0.1}] [expr {$clamp_source_hi - 0.1}]
+rect metal3 $clamp_riser_x1 [expr {$rail - 1.0}] $clamp_riser_x2 $clamp_source_hi
+
+# via2 on a met2 tab above the rail, since the rail's via1 fills its plane
+rect metal2 $clamp_riser_x1 [expr {$rail - 1.0}] $clamp_riser_x2 [expr {$rail + 1.0}]
+rect via2 [expr {$clamp_riser_x1 + 0.1}] [expr {$rail + 0.1}] [expr {$clamp_riser_x2 - 0.1}] [expr {$rail + 0.9}]
 
 # resistors D P N N P P N N P D, heads at 0.39 to 2.435 um from the row centre
 set order {d p n n p p n n p d}
