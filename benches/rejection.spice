@@ -55,5 +55,13 @@ meas ac psrr_min_db min psrr_db from=10meg to=2g
 meas ac cmrr_min_db min cmrr_db from=10meg to=2g
 meas ac supply_max_db max supply_db from=10meg to=2g
 meas ac common_max_db max common_db from=10meg to=2g
+
+* pd pin's load on the gate that drives it, powered up
+alter @vemf1_p[acmag] = 0
+alter @vemf1_n[acmag] = 0
+alter @vpd[acmag] = 1
+ac lin 1 10meg 10meg
+let pd_pin_pf = imag(-i(vpd)) / (2 * pi * 1e7) * 1e12
+print pd_pin_pf
 .endc
 .end

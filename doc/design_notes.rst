@@ -122,6 +122,50 @@ The first two columns are ``signoff run signoff/ardband_amp.toml`` on the extrac
 
 A design run of the same bench on the schematic at the five corners, with dips to 0.5, 0.7, 0.9, 1.1 and 1.3 V for 20 us and returns of 1 us and 100 us, restarted every case (16.1 to 23.7 mA).
 
+Power-down
+----------
+
+A high level on ``pd`` turns every current of the amplifier off and leaves no DC path from vdd to its pins. Turning the bias off alone would not do. RL and Rf tie each input to vdd, and with the gain tails off RD lifts the followers' gates, so the followers would charge the output capacitors about 0.6 V above their level, and the sinks would starve for several microseconds on waking. Only the bias block has an inverter. Every other device takes ``pd`` itself.
+
+=============  ================  ==============  ====================================================
+block          device            size (um)       function
+=============  ================  ==============  ====================================================
+bias_gm        xpd_p, xpd_n      1, 0.5 / 0.15   inverter, ``pd_b``
+bias_gm        xclamp_gate_n     nfet 1 / 0.15   ``gate_n`` to vss, the core in its zero-current state
+bias_gm        xclamp_gate_p     pfet 2 / 0.15   ``gate_p`` to vdd
+bias_gm        xclamp_vbn        nfet 4 / 0.15   ``vbn`` to vss, tails and sinks off
+bias_gm        xclamp_vbp        pfet 4 / 0.15   ``vbp`` to vdd, bleeds off, start-up armed
+bias_gm        xstart6           pfet 2 / 0.15   in series with the injector, off in pd
+input_stage    xheader           pfet 400 / 0.15 over the four RL segments, shared by both sides
+input_stage    xkeep_p, xkeep_n  nfet 10 / 0.15  each input towards vdd less a threshold, in pd
+output_driver  xheader           pfet 400 / 0.15 in both followers' drains
+output_driver  xclamp_drain      nfet 2 / 0.15   followers' drains to vss, in pd
+=============  ================  ==============  ====================================================
+
+The start-up of this release holds no state, so ``pd`` arms it by the clamps alone. With ``gate_p`` at vdd xstart2 carries nothing, with ``vbp`` at vdd xstart3 pulls ``sense`` low, and ``start`` goes high. The injector would then push 0.2 to 0.3 mA into the clamped ``gate_n`` for the whole power-down, so xstart6 opens its drain while ``pd`` is high. When ``pd`` falls the clamps open, xstart6 closes and xstart1 lifts ``gate_n`` as at power-up, so the wake is the injector's and not leakage's. The planted fault makes the start-up the one-shot latch of the release before. ``pd`` clamps that core but leaves the latch set, and the ``wake`` bench reads no wake at any of the five corners, with the output 61 to 63 dB under the signal (``signoff run``, fault one_shot_after_pd).
+
+Each header is 400 um wide at L = 0.15 um, drawn as 80 fingers of 5 um, which is about 8 ohm at tt (3.3 kohm um in a DC run of a 100 um device at Vds = 40 mV). The input stage's header carries only the RL current, 3.9 mA at tt, and drops about 30 mV. Its drop and its noise are common mode because both sides share it. It lowered d1 and the input tail by 27 mV at tt on the schematic (``dc`` bench with and without it), and the headroom table below gives its share at every corner. The driver's header carries both followers, 10.4 mA at tt, and drops 91 mV, which the followers' margin of about 0.6 V takes. The cost to every row is small. The table gives each row's worst corner in the release before and in this one, both from ``signoff run`` on the extracted leaves.
+
+===============================================  ==========  ===========  ============
+row, worst corner                                before      with pd      change
+===============================================  ==========  ===========  ============
+S21 high range, ss_hot (dB)                      16.09       16.03        -0.06
+S21 low range, ff_hot (dB)                       6.86        6.80         -0.06
+bandwidth high range, ff_hot (GHz)               1.69        1.68         -0.01
+bandwidth low range, ss_hot (GHz)                2.86        2.84         -0.02
+S11 worse range, ff_hot (dB)                     -16.4       -16.2        +0.2
+NF at 500 MHz, ss_hot (dB)                       5.94        5.96         +0.02
+group-delay variation, ss_cold (ps)              22.0        21.9         -0.1
+loop phase margin, ss_cold (deg)                 74.3        74.2         -0.1
+supply current after start-up, ss_cold (mA)      16.2        16.2         0
+eye height, ss_hot (dB)                          16.01       15.96        -0.05
+model S21 error, ff_hot (dB)                     0.31        0.31         0
+===============================================  ==========  ===========  ============ In the drawing, each header is a row of 80 fingers between its block's resistors or outputs and its vdd rail, so neither block grew. The bias block's seven small devices sit in two rings above the right end of its core row. ``pd`` enters the top at its left edge on met2 in the channel under the ``vbn`` bus and rises on met3 to each block's pin. The ``pd`` pin loads its driver with 1.25 pF, nearly all of it the headers' gates (``rejection`` bench at tt on the extracted layout).
+
+The keepers matter only when ``pd`` has been high since power-up. The coupling capacitors are then empty, and the input network alone would need several of its 61 us time constants to bring the inputs to 1.27 V. The keepers bring them within 300 us to vdd less a body-effected threshold, near the resting level. Entered from a running amplifier, ``pd`` leaves the inputs at their resting level, where the keepers are in weak inversion.
+
+``pd_idd`` is read over the last 10 us of 300 us powered down. It is 0.078 uA at tt and 19.1 uA at ff_hot, where the headers' leakage flows through the drain clamp (``signoff run``). The ``wake`` row and the mode changes are in the datasheet's power-down tables (``make integration``), and every case wakes within 0.6 us.
+
 Range resistor and the mismatch rows
 ------------------------------------
 
@@ -268,21 +312,21 @@ What 0 dBm needs. At the port 0 dBm is 0.447 V peak differential. The followers 
 Headroom and the crossings
 --------------------------
 
-``make crossings`` runs ``sp``, ``startup``, ``restart`` and ``loop`` at each crossing that the specification's ranges allow, on the extracted leaves, and ``startup`` with a 10 ms and a 1 us supply ramp at ss_cold and at ff, res low, 1.7 V, 105 C. The levels are from the ``dc`` bench at the same corners (``signoff sim crossings/ardband_amp.toml dc --corner CORNER``), read at the end of a 420 us transient.
+``make crossings`` runs ``sp``, ``startup``, ``restart``, ``wake`` and ``loop`` at each crossing that the specification's ranges allow, on the extracted leaves, and ``startup`` with a 10 ms and a 1 us supply ramp at ss_cold and at ff, res low, 1.7 V, 105 C. The levels are from the ``dc`` bench at the same corners (``signoff sim crossings/ardband_amp.toml dc --corner CORNER``), read at the end of a 420 us transient.
 
 ================================  ==========  ====  ==========  ====  ====
 corner                            input tail  d1    gain tail   d2    sink
 ================================  ==========  ====  ==========  ====  ====
-tt, 1.8 V, 27 C                   0.47        1.30  0.41        1.45  0.51
-ss_hot (res high), 1.7 V, 105 C   0.35        1.15  0.29        1.30  0.39
-ff_hot (res high), 1.7 V, 105 C   0.41        1.18  0.34        1.31  0.43
-ss, res low, 1.7 V, 105 C         0.29        1.11  0.23        1.27  0.32
-ff, res low, 1.7 V, 105 C         0.35        1.14  0.28        1.28  0.36
-ss, res low, 1.7 V, -20 C         0.36        1.22  0.31        1.37  0.41
-ff, res high, 1.9 V, -20 C        0.62        1.46  0.58        1.60  0.68
+tt, 1.8 V, 27 C                   0.44        1.27  0.39        1.45  0.51
+ss_hot (res high), 1.7 V, 105 C   0.33        1.12  0.27        1.30  0.39
+ff_hot (res high), 1.7 V, 105 C   0.39        1.16  0.33        1.31  0.43
+ss, res low, 1.7 V, 105 C         0.26        1.07  0.20        1.28  0.32
+ff, res low, 1.7 V, 105 C         0.32        1.11  0.25        1.28  0.36
+ss, res low, 1.7 V, -20 C         0.33        1.19  0.28        1.37  0.41
+ff, res high, 1.9 V, -20 C        0.61        1.44  0.56        1.60  0.68
 ================================  ==========  ====  ==========  ====  ====
 
-RD's larger drop (0.35 V against 0.28 V) took about 60 mV from the gain tails and the sinks. Their least, 0.23 V and 0.32 V at ss with the resistors low, 1.7 V and 105 C, keeps both above the 0.15 V at which the L = 0.5 um devices saturate.
+RD's larger drop (0.35 V against 0.28 V) took about 60 mV from the gain tails and the sinks, and the power-down header over RL took about 30 mV more from d1, the input tail and, through d1, the gain tail. Their least, 0.26 V for the input tail, 0.20 V for the gain tails and 0.32 V for the sinks at ss with the resistors low, 1.7 V and 105 C, keeps all of them above the 0.15 V at which the L = 0.5 um devices saturate.
 
 =============================  ==========  ==========  ========  ========  =========  ========  ==========
 crossing                       S21 high    S21 low     BW high   BW low    S11 worst  NF        PM (deg)
@@ -293,7 +337,7 @@ ss, res low, 1.7 V, -20 C      15.44 dB    7.34 dB     2.38 GHz  3.83 GHz  -19.7
 ff, res high, 1.9 V, -20 C     16.95 dB    7.40 dB     1.84 GHz  3.15 GHz  -19.6 dB   4.16 dB   76.4
 =============================  ==========  ==========  ========  ========  =========  ========  ==========
 
-Every row holds at every crossing (``make crossings`` on the present design). The supply current after start-up reads 30.3, 29.0, 23.5 and 16.1 mA at the four crossings, in the order of the table. It is highest with the resistors at their low corner, because the bias current follows 1/Rb.
+Every row held at every crossing in the release before the power-down (``make crossings``). The headroom table above was run again with the headers in place, but ``make crossings`` was not, so the two tables below and the crossings' wake are not yet taken on this release. The supply current after start-up reads 30.3, 29.0, 23.5 and 16.1 mA at the four crossings, in the order of the table. It is highest with the resistors at their low corner, because the bias current follows 1/Rb.
 
 =============================  ============  ================  =================  ====================  ==============
 start-up run                   ramp          supply current    start node         injector current      start-up draw
@@ -393,7 +437,7 @@ S21 at 100 MHz           ss_hot         16.06 dB        16.09 dB        16.09 dB
 NF at 500 MHz            ss_hot         5.97 dB         5.94 dB         5.94 dB
 =======================  =============  ==============  ==============  ==============
 
-The runs are ``signoff sim signoff/ardband_amp.toml sp --corner tt,ss_hot`` with and without ``--schematic``, and ``signoff run signoff/ardband_amp_layout.toml`` for the whole extracted top. The tail nodes carry the extraction's share of Cs as wiring, because Magic counts the top plate's met4 over the bottom plate's met3 inside each MIM as a wire capacitance, about 250 fF between tail_p and tail_n or 5 % more Cs than the schematic. The bias block's decoupling shows the same. The whole top carries 4.17 pF of wiring capacitance, against 3.84 pF before the degeneration, most of the difference in that share of Cs.
+The runs are ``signoff sim signoff/ardband_amp.toml sp --corner tt,ss_hot`` with and without ``--schematic``, and ``signoff run signoff/ardband_amp_layout.toml`` for the whole extracted top. The tail nodes carry the extraction's share of Cs as wiring, because Magic counts the top plate's met4 over the bottom plate's met3 inside each MIM as a wire capacitance, about 250 fF between tail_p and tail_n or 5 % more Cs than the schematic. The bias block's decoupling shows the same. The whole top carried 4.17 pF of wiring capacitance, against 3.84 pF before the degeneration, most of the difference in that share of Cs. With the power-down devices and the ``pd`` bus it carries 4.59 pF (the capacitors of the extracted top in ``signoff run signoff/ardband_amp_layout.toml`` at tt).
 
 Model
 -----
@@ -455,6 +499,16 @@ Design failures
 **Start-up dead after a supply dip.** The release before this one started the core with a latch whose state two MIM plates set at a discharged power-up, and nothing set it again. On its extracted leaves the ``restart`` bench at tt read 0.30 mA 150 us after vdd fell to 0 V for 20 us and came back in 1 us, against 21.3 mA before the dip. As the review found (R10), ``sense`` keeps its charge through the dip and the return couples it above the inverter's threshold, so ``start`` stays low and the core keeps its zero-current state. xstart3's gate was moved from ``start`` to ``vbp``, both plates were removed, and the ``restart`` bench and row were added (Start-up and restart).
 
 **Hold device on vdd.** The first repair tied xstart3's gate to vdd. On the schematic it restarted at every corner, but with the core running it drew 5.74 uA at ff_cold (the ``restart`` bench on a scratch copy that saved the device's current), over the 5 uA that the start-up may draw. Two such devices in series would have drawn 2.9 uA, but needed a second 16 um device where the drawn start-up has no room. With the gate on ``vbp`` the branch draws 0.14 uA at worst.
+
+**Wake from a power-down held since power-up.** With ``pd`` high through the supply ramp, nothing charged the coupling capacitors, since ``pd`` had opened every path from vdd to the pins. Released 200 us after the ramp, the output stayed 16 to 17 dB under its settled amplitude 3 us later at every corner (``wake`` bench, schematic, ``--at sleep=1n``), because the input network alone needs several of its 61 us time constants to bring the inputs up. The input keepers were added, and the same case now wakes within 0.6 us.
+
+**Output pins lifted by leakage.** A 100 ms power-down at ff_hot left the output pins at 1.28 V and the inputs at 1.58 V, and the amplifier did not wake within 3 us (``wake`` bench, schematic, ``--at hold=100m``). The driver's header leaks a few uA at 105 C into the followers' drains, and the followers, whose gates RD holds at vdd, pass it into the output capacitors. The drain clamp now takes that leakage to vss, and the outputs fall to vss instead. The same run then wakes in 0.35 us with the inputs still at 1.58 V, and ``pd_idd`` at ff_hot rose from 12 to 19 uA.
+
+**A final value that was not final.** The first ``wake`` bench took the final amplitude from the last 0.5 us of a 3 us window. An amplifier still recovering over the input network's 61 us then read as settled, and the case above read a wake of 0.26 us at ff_cold while 16 dB under its gain. The tone now comes in a second burst 300 us after the wake, and the wake is read against that amplitude.
+
+**Reading the wake.** A pulse source whose width is zero set no breakpoints, so the first forced steps were not forced. ``meas`` windows given through ``$&`` keep six digits, which is 10 ns at 10 ms into a run, and ``meas integ`` over a window of fewer than two points gave nan. The bench now forces steps with a pulse source of a given count over each burst, integrates once with ``integ`` and finds each period's edges on the time axis. A step forced every 4 ns gives the same wake as every 1 ns at tt and a gain 0.004 dB lower.
+
+**Layout slips in the power-down devices.** The L = 0.15 um devices have met1 strips 0.23 um wide, narrower than a via1, which gave 320 via errors on the driver's header until each via got its own 0.26 um met1. The unused bottom gate contacts of the bias block's small devices failed met1 minimum area and were not drawn, which moved the generator's origin and brought a source stub 0.14 um from a gate contact. A via3 area of 0.3 um drew no cut, which left ``inject`` open in LVS. The input header's straps first stopped short of its end fingers, so LVS saw the header in pieces, and its gate bar sat 0.165 um from the wide vdd rail, under the 0.28 um that wide met1 needs. The first junction areas of the headers assumed 0.29 um diffusion strips, where the generator draws 0.33 um at L = 0.15 um, and were taken from the extraction.
 
 **Bench faults.** The noise plot's name in the ``sp`` bench depends on the analyses before it, so a fixed name failed. The bench now steps back from the integrated-noise plot to the spectrum. ngspice's ``if`` compares vectors, not strings, so the ``loop`` bench switches the source in after each case instead of testing the case's name.
 

@@ -230,3 +230,28 @@ The release with the degenerated gain stage was run from a clean clone, at point
      - blocker
      - The start-up decides from the core's own currents. xstart2's copy of the core current is compared with xstart3, whose gate is ``vbp``, so the injector is on whenever the core carries no current and off once it does, with at most 0.14 uA drawn once the core runs. The latch's two MIM plates were removed.
      - Row restart at every corner, over dips to 0 and 0.3 V, 20 us and 1 ms long, with 1 us and 1 ms returns (16.22 to 23.57 mA). Fault ``startup_one_shot`` restores the latch and fails the row at tt, ss_cold and ff_cold. ``make crossings`` runs the bench at the crossings.
+
+Power-down as built against the plan review
+-------------------------------------------
+
+Findings P1 and P2 of the review of the power-down and limiter plan, with the fix as drawn and the runs that test it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - Keepers of a few microamps cannot hold the pins while RL and Rf tie each input to vdd and RD lifts the followers into the output capacitors, and a 50 us power-down is shorter than the input network's 61 us time constant.
+     - blocker
+     - A shared 400/0.15 um PMOS header over the input stage's four RL segments and another in both followers' drains, off in pd, so that no DC path is left from vdd to the pins. Two 10/0.15 um keepers bring the inputs near their resting level when pd has been high since power-up, and a clamp on the followers' drains keeps the drivers' hot leakage out of the output capacitors. The wake bench holds pd for 300 us and reads pd_idd over its last 10 us.
+     - Rows pd_idd (0.078 uA at tt) and wake (0.28 to 0.56 us) in ``signoff run``. The datasheet's mode table (``make integration``) wakes after 1 us, 50 us, 300 us and 10 ms in pd, after a range change in pd and from pd held since power-up. A 100 ms power-down at ff_hot on the schematic wakes in 0.35 us, where before the drain clamp it did not wake within 3 us.
+   * - P2
+     - A start-up armed during pd pushes its injector current into the clamped ``gate_n``, 0.2 to 0.3 mA for the whole power-down.
+     - blocker
+     - xstart6 in series with the injector, off in pd. The clamps of ``gate_p`` and ``vbp`` arm the stateless start-up by themselves, and the falling edge of pd opens the clamps and lets xstart1 start the core.
+     - Row pd_idd as above. Fault ``startup_one_shot`` as one_shot_after_pd, a latch that pd clamps but leaves set, gives no wake at any of the five corners (``signoff run``, 61 to 63 dB under the signal).

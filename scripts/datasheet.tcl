@@ -190,8 +190,10 @@ proc eye_fold {directory emf path} {
     list [expr {$best * 1e12}] $height $sweeps
 }
 
-# results of an earlier run feed no plot
-file delete -force $out
+# results of an earlier run feed no plot, unless -keep 1 reads them again
+if {!$keep} {
+    file delete -force $out
+}
 
 # model eye, folded first
 # A missing or stale eye from make eye fails before the long runs.
@@ -368,22 +370,5 @@ if {$movement_worst > $movement_limit} {
 }
 
 # plots
-# gnuplot only warns about a missing or empty data file, so any word on its
-# error output fails the plot.
-foreach plot $plots {
-    set script [file join doc plots $plot.gp]
-    set png [file join doc $plot.png]
-    file delete -force $png
-    if {[catch {exec gnuplot $script 2>@1} message] || $message ne ""} {
-        file delete -force $png
-        fail "$script: $message"
-    }
-    if {![file exists $png] || [file size $png] == 0} {
-        fail "$script drew no $png"
-    }
-    puts [format "datasheet: drew %s (%.0f kB)" $png [expr {[file size $png] / 1024.0}]]
-}
-
-foreach {name seconds} $times {
-    puts [format "datasheet: %-20s %4.0f s" $name $seconds]
-}
+draw $plots
+report_times

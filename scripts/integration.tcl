@@ -21,20 +21,42 @@ set samples 16
 set generator scripts/integration.tcl
 source scripts/runs.tcl
 
+# pd_idd is asked at tt only, so the other corners' runs leave it unjudged.
+# Every figure is still read from each run's log, where a missing one fails.
+set unmeasured {"supply current over the last 10 us of a 300 us power-down"}
+
 options $argv
 
-# results of an earlier run feed no plot
-file delete -force $out
+# results of an earlier run feed no plot, unless -keep 1 reads them again
+if {!$keep} {
+    file delete -force $out
+}
 
 # The run folders of one bench in a signoff sim folder, by the values of
 # the given parameters as each deck was simulated. The last .param line of
 # a name is the one ngspice uses.
+# a run folder's corner, from its name
+proc corner_of {run} {
+    global corners
+    set tail [file tail $run]
+    foreach corner $corners {
+        if {$tail eq $corner || [string match ${corner}_* $tail]} {
+            return $corner
+        }
+    }
+    fail "$run: a run folder at no known corner"
+}
+
 proc runs_by {folder bench keys} {
     set found [dict create]
     foreach run [glob -nocomplain -type d -directory [file join $folder spec $bench] *] {
         set text [slurp [file join $run run.sp]]
         set values {}
         foreach key $keys {
+            if {$key eq "corner"} {
+                lappend values [corner_of $run]
+                continue
+            }
             set given [regexp -all -inline -line "^\\.param\\s+$key=(\\S+)\\s*\$" $text]
             if {![llength $given]} {
                 fail "$run: the deck sets no $key"
@@ -80,13 +102,11 @@ set tables {}
 set labels [dict create]
 
 # wake from a 300 us power-down at every corner
-set names {}
+set folder [simulate wake wake {--samples 0}]
+set runs [runs_by $folder wake {corner}]
 set rows {}
 foreach corner $corners {
-    set name wake_$corner
-    lappend names $name
-    set folder [simulate $name wake [list --corner $corner --samples 0]]
-    set run [file join $folder spec wake $corner]
+    set run [run_at $runs [list $corner]]
     set deck [file join $run run.sp]
     if {![regexp -line {^\.temp\s+(\S+)} [slurp $deck] -> temp]} {
         fail "$deck: no temperature"
@@ -101,51 +121,41 @@ foreach corner $corners {
         [format %.2f [figure $figures $run output_asleep_v]]]
     copy_curve [file join $run wake_envelope.txt] wake_$corner.txt
 }
-set header {conditions "supply current in pd (uA)" "wake (us)" "supply current after waking (mA)" \
+set header {conditions "supply current in pd (uA)" "wake (us)" "supply current 300 us after the wake (mA)" \
     "input pins in pd (V)" "output pins in pd (V)"}
 set title "Power-down for 300 us and wake with a 100 MHz tone at -40 dBm, high range, extracted layout"
-lappend tables power_down [comment $names]\n\n[sweep::list_table $title $header $rows]
+lappend tables power_down [comment wake]\n\n[sweep::list_table $title $header $rows]
 
 # mode changes, each with its own wake
-set names {}
 set modes {
-    "pd high 1 us" {1u 0 400u 1n} "pd high 50 us" {50u 0 400u 1n} "pd high 300 us" {300u 0 400u 1n}
-    "range_lo raised in pd" {300u 1 400u 1n} "pd high from power-up, 300 us past the ramp" {400u 0 1n 1n}
+    "pd high 1 us" {1u 0} "pd high 50 us" {50u 0} "pd high 300 us" {300u 0}
+    "range_lo raised in pd" {300u 1} "pd high from power-up, 300 us past the ramp" {400u held}
 }
-set keys {hold toggle sleep}
+set folder [simulate modes wake {--samples 0 --at hold=1u,50u,300u --at toggle=0,1}]
+set runs [runs_by $folder wake {corner hold toggle}]
+set folder [simulate held wake {--samples 0 --at sleep=1n --at hold=400u}]
+set held [runs_by $folder wake {corner hold sleep}]
 set rows {}
 foreach corner $corners {
-    set name modes_$corner
-    lappend names $name
-    set folder [simulate $name wake [list --corner $corner --samples 0 --at hold=1u,50u,300u --at toggle=0,1]]
-    set runs [runs_by $folder wake {hold toggle}]
-    set name held_$corner
-    lappend names $name
-    set folder [simulate $name wake [list --corner $corner --samples 0 --at sleep=1n --at hold=400u]]
-    set held [runs_by $folder wake {hold sleep}]
     set row [list [dict get $labels $corner]]
     foreach {mode setting} $modes {
-        lassign $setting hold toggle sleep
-        if {$sleep eq "1n"} {
-            set run [run_at $held [list $hold $sleep]]
+        lassign $setting hold toggle
+        if {$toggle eq "held"} {
+            set run [run_at $held [list $corner $hold 1n]]
         } else {
-            set run [run_at $runs [list $hold $toggle]]
+            set run [run_at $runs [list $corner $hold $toggle]]
         }
         lappend row [format %.2f [figure [figures $run] $run wake_us]]
     }
     lappend rows $row
 }
 
-# Forced steps of 1 ns fail ngspice's step control 10 ms into a run, so the
-# long power-down takes them every 2.5 ns.
-set name long_tt
-lappend names $name
-set folder [simulate $name wake [list --corner tt --samples 0 --at hold=10m --at tick=2.5n]]
-set run [lindex [dict values [runs_by $folder wake {hold tick}]] 0]
+set folder [simulate long wake [list --corner tt --samples 0 --at hold=10m]]
+set run [lindex [dict values [runs_by $folder wake {hold}]] 0]
 set long [format %.2f [figure [figures $run] $run wake_us]]
 set header [list conditions {*}[lmap {mode setting} $modes {string cat $mode " (us)"}]]
 set title "Wake after each mode change, extracted layout (10 ms in pd at tt: $long us)"
-lappend tables wake_modes [comment $names]\n\n[sweep::list_table $title $header $rows]
+lappend tables wake_modes [comment {modes held long}]\n\n[sweep::list_table $title $header $rows]
 
 # Input pad capacitance. A pad value holds when every binding row of the
 # runs is met at both corners, as signoff judged it.
@@ -156,7 +166,8 @@ foreach corner $pad_corners {
     foreach pad $pads {
         set name pad_${corner}_$pad
         lappend names $name
-        set folder [simulate $name sp [list --corner $corner --samples 0 --at input_pad=$pad --at range_lo=0,1]]
+        # each row keeps its own range, so that signoff judges it where the specification does
+        set folder [simulate $name sp [list --corner $corner --samples 0 --at input_pad=$pad]]
         set met 1
         foreach row [statuses $folder] {
             lassign $row about status
@@ -196,7 +207,13 @@ foreach key [array names curve_lines] {
 }
 set header {conditions range "pad on each input (fF)" "S11 max (dB)" "-3 dB bandwidth (GHz)" \
     "NF at 500 MHz (dB)" "every binding row met"}
-set title "Input pad capacitance, extracted layout, largest with every binding row met at both corners: $largest"
+if {$largest eq "none"} {
+    set held "met at no pad value"
+} else {
+    set held "met at both corners up to [format %g [expr {[string map {f e-15} $largest] * 1e15}]] fF,\
+        of [format %g [expr {[string map {f e-15} [lindex $pads end]] * 1e15}]] fF swept"
+}
+set title "Input pad capacitance, extracted layout, every binding row $held"
 lappend tables pad [comment $names]\n\n[sweep::list_table $title $header $rows]
 
 # supply and common-mode rejection over mismatch at tt, high range
@@ -246,22 +263,6 @@ foreach corner $corners {
 }
 spill [file join $out labels.gp] [join $lines \n]\n
 
-# gnuplot only warns about a missing or empty data file, so any word on its
-# error output fails the plot
-foreach plot {wake pad rejection} {
-    set script [file join doc plots $plot.gp]
-    set png [file join doc $plot.png]
-    file delete -force $png
-    if {[catch {exec gnuplot $script 2>@1} message] || $message ne ""} {
-        file delete -force $png
-        fail "$script: $message"
-    }
-    if {![file exists $png] || [file size $png] == 0} {
-        fail "$script drew no $png"
-    }
-    puts [format "datasheet: drew %s (%.0f kB)" $png [expr {[file size $png] / 1024.0}]]
-}
-
-foreach {name seconds} $times {
-    puts [format "datasheet: %-20s %4.0f s" $name $seconds]
-}
+# plots
+draw {wake pad rejection}
+report_times

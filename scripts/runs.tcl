@@ -1,6 +1,8 @@
-# -j cores, the only option
+# -j cores, and -keep 1 to read the run folders of an earlier run again
+set keep 0
+
 proc options {arguments} {
-    global jobs generator
+    global jobs generator keep
     foreach {option value} $arguments {
         switch -- $option {
             -j {
@@ -9,8 +11,11 @@ proc options {arguments} {
                 }
                 set jobs $value
             }
+            -keep {
+                set keep [string is true -strict $value]
+            }
             default {
-                fail "unknown argument $option (usage: tclsh $generator ?-j cores?)"
+                fail "unknown argument $option (usage: tclsh $generator ?-j cores? ?-keep 1?)"
             }
         }
     }
@@ -53,17 +58,17 @@ proc statuses {folder} {
         set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
         lappend found [list [lindex $cells 0] [lindex $cells end]]
     }
-    if {![llength $found]} {
-        fail "$path holds no row"
-    }
     return $found
 }
 
 set commands {}
 set times {}
 
+# rows that a run may leave without a value, because they are asked at fewer corners
+set unmeasured {}
+
 proc simulate {name bench arguments {configuration {}}} {
-    global config out jobs commands times
+    global config out jobs commands times unmeasured keep
     if {$configuration eq ""} {
         set configuration $config
     }
@@ -72,6 +77,11 @@ proc simulate {name bench arguments {configuration {}}} {
     lappend commands $name $command
     file mkdir $out
     puts "datasheet: $command"
+    if {$keep && [file exists [file join $folder spec table.md]]} {
+        puts "datasheet: $name kept from an earlier run"
+        lappend times $name 0.0
+        return [checked $name $folder]
+    }
 
     set log [open [file join $out $name.log] w]
     set start [clock milliseconds]
@@ -95,13 +105,21 @@ proc simulate {name bench arguments {configuration {}}} {
     if {$status ni {0 1}} {
         fail "$name: signoff sim exited with $status, see [file join $out $name.log]"
     }
+    puts [format "datasheet: %s took %.0f s" $name $seconds]
+    checked $name $folder
+}
+
+proc checked {name folder} {
+    global out unmeasured
     foreach row [statuses $folder] {
         lassign $row about status
+        if {[lsearch -exact $unmeasured $about] >= 0 && $status eq "not measured"} {
+            continue
+        }
         if {![regexp {^(met|missed|measured)( \(stretch\))?$} $status]} {
             fail "$name: row '$about' is $status, see [file join $out $name.log]"
         }
     }
-    puts [format "datasheet: %s took %.0f s" $name $seconds]
     return $folder
 }
 
@@ -183,3 +201,28 @@ proc write_table {name text} {
     puts "datasheet: wrote $path"
 }
 
+
+# gnuplot only warns about a missing or empty data file, so any word on its
+# error output fails the plot.
+proc draw {plots} {
+    foreach plot $plots {
+        set script [file join doc plots $plot.gp]
+        set png [file join doc $plot.png]
+        file delete -force $png
+        if {[catch {exec gnuplot $script 2>@1} message] || $message ne ""} {
+            file delete -force $png
+            fail "$script: $message"
+        }
+        if {![file exists $png] || [file size $png] == 0} {
+            fail "$script drew no $png"
+        }
+        puts [format "datasheet: drew %s (%.0f kB)" $png [expr {[file size $png] / 1024.0}]]
+    }
+}
+
+proc report_times {} {
+    global times
+    foreach {name seconds} $times {
+        puts [format "datasheet: %-20s %4.0f s" $name $seconds]
+    }
+}

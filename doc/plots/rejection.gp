@@ -11,12 +11,12 @@ set grid xtics ytics
 unset key
 
 # columns: frequency, PSRR, CMRR, supply gain, common-mode gain
-set title "supply, differential gain over supply to differential output"
+set title "supply"
 set ylabel "PSRR (dB)"
 set yrange [0:100]
 plot for [n=1:16] sample(n) using 1:2 with lines lw 1 lc rgb "#1f4e9a"
 
-set title "common mode, differential gain over common-mode emf to differential output"
+set title "common-mode emf"
 set ylabel "CMRR (dB)"
 plot for [n=1:16] sample(n) using 1:3 with lines lw 1 lc rgb "#c0392b"
 
