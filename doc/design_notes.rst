@@ -142,7 +142,7 @@ output_driver  xheader           pfet 400 / 0.15 in both followers' drains
 output_driver  xclamp_drain      nfet 2 / 0.15   followers' drains to vss, in pd
 =============  ================  ==============  ====================================================
 
-The start-up of this release holds no state, so ``pd`` arms it by the clamps alone. With ``gate_p`` at vdd xstart2 carries nothing, with ``vbp`` at vdd xstart3 pulls ``sense`` low, and ``start`` goes high. The injector would then push 0.2 to 0.3 mA into the clamped ``gate_n`` for the whole power-down, so xstart6 opens its drain while ``pd`` is high. When ``pd`` falls the clamps open, xstart6 closes and xstart1 lifts ``gate_n`` as at power-up, so the wake is the injector's and not leakage's. The planted fault makes the start-up the one-shot latch of the release before. ``pd`` clamps that core but leaves the latch set, and the ``wake`` bench reads no wake at any of the five corners, with the output 61 to 63 dB under the signal (``signoff run``, fault one_shot_after_pd).
+The start-up of this release holds no state, so ``pd`` arms it by the clamps alone. With ``gate_p`` at vdd xstart2 carries nothing, with ``vbp`` at vdd xstart3 pulls ``sense`` low, and ``start`` goes high. The injector would then push current into the clamped ``gate_n`` for the whole power-down, 0.2 to 0.3 mA by the plan review's estimate, so xstart6 opens its drain while ``pd`` is high. When ``pd`` falls the clamps open, xstart6 closes and xstart1 lifts ``gate_n`` as at power-up, so the wake is the injector's and not leakage's. The planted fault makes the start-up the one-shot latch of the release before. ``pd`` clamps that core but leaves the latch set, and the ``wake`` bench reads no wake at any of the five corners. 300 us after ``pd`` falls the supply current is 0.03 to 0.06 mA and the output lies 99 to 102 dB under its working amplitude (``signoff run``, fault one_shot_after_pd).
 
 Each header is 400 um wide at L = 0.15 um, drawn as 80 fingers of 5 um, which is about 8 ohm at tt (3.3 kohm um in a DC run of a 100 um device at Vds = 40 mV). The input stage's header carries only the RL current, 3.9 mA at tt, and drops about 30 mV. Its drop and its noise are common mode because both sides share it. It lowered d1 and the input tail by 27 mV at tt on the schematic (``dc`` bench with and without it), and the headroom table below gives its share at every corner. The driver's header carries both followers, 10.4 mA at tt, and drops 91 mV, which the followers' margin of about 0.6 V takes. The cost to every row is small. The table gives each row's worst corner in the release before and in this one, both from ``signoff run`` on the extracted leaves.
 

@@ -254,4 +254,4 @@ Findings P1 and P2 of the review of the power-down and limiter plan, with the fi
      - A start-up armed during pd pushes its injector current into the clamped ``gate_n``, 0.2 to 0.3 mA for the whole power-down.
      - blocker
      - xstart6 in series with the injector, off in pd. The clamps of ``gate_p`` and ``vbp`` arm the stateless start-up by themselves, and the falling edge of pd opens the clamps and lets xstart1 start the core.
-     - Row pd_idd as above. Fault ``startup_one_shot`` as one_shot_after_pd, a latch that pd clamps but leaves set, gives no wake at any of the five corners (``signoff run``, 61 to 63 dB under the signal).
+     - Row pd_idd as above. Fault ``startup_one_shot`` as one_shot_after_pd, a latch that pd clamps but leaves set, gives no wake at any of the five corners (``signoff run``, 0.03 to 0.06 mA and the output 99 to 102 dB under its working amplitude 300 us after pd falls).
