@@ -23,7 +23,7 @@ xdut vdd 0 in_p in_n out_p out_n range_lo power_down ardband_amp
 
 * 100 MHz at -40 dBm of available power, Ed = sqrt(8 * 100 ohm * P) peak,
 * half a side. The tone comes in two bursts so that the steps stay long
-* elsewhere, 3.8 us around the wake and 0.8 us settle later, where it gives
+* elsewhere, 3.8 us around the wake and 1 us settle later, where it gives
 * the final amplitude. A source of opposite sign, a whole number of periods
 * later, ends the first burst.
 vburst1_p emf1_p tone1_p dc 0 sin(0 {sqrt(8 * 100 * 1e-7) / 2} 100meg {sleep + hold - 0.2u})
