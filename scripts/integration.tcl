@@ -32,9 +32,6 @@ if {!$keep} {
     file delete -force $out
 }
 
-# The run folders of one bench in a signoff sim folder, by the values of
-# the given parameters as each deck was simulated. The last .param line of
-# a name is the one ngspice uses.
 # a run folder's corner, from its name
 proc corner_of {run} {
     global corners
@@ -47,6 +44,9 @@ proc corner_of {run} {
     fail "$run: a run folder at no known corner"
 }
 
+# The run folders of one bench in a signoff sim folder, by the values of
+# the given parameters as each deck was simulated. The last .param line of
+# a name is the one ngspice uses.
 proc runs_by {folder bench keys} {
     set found [dict create]
     foreach run [glob -nocomplain -type d -directory [file join $folder spec $bench] *] {
@@ -87,6 +87,11 @@ proc run_at {runs values} {
         fail "no run at $values (found: [join [dict keys $runs] {; }])"
     }
     dict get $runs $values
+}
+
+# a pad value as written for signoff, 100f, in fF
+proc femtofarads {pad} {
+    format %g [expr {[string map {f e-15} $pad] * 1e15}]
 }
 
 proc copy_curve {source target} {
@@ -175,22 +180,17 @@ foreach corner $pad_corners {
                 set met 0
             }
         }
-        if {!$met || ([dict exists $holds $pad] && ![dict get $holds $pad])} {
-            dict set holds $pad 0
-        } else {
-            dict set holds $pad 1
-        }
+        dict set holds $pad [expr {$met && (![dict exists $holds $pad] || [dict get $holds $pad])}]
         set runs [runs_by $folder sp {range_lo}]
         foreach {range range_name} {0 high 1 low} {
             set run [run_at $runs [list $range]]
             set figures [figures $run {run.log post.log}]
-            set femtofarads [expr {[string map {f e-15} $pad] * 1e15}]
             set s11 [figure $figures $run s11_max_db]
             set bandwidth [figure $figures $run bw3db_ghz]
             set noise [figure $figures $run nf_500m_db]
-            lappend rows [list [conditions [file join $run run.sp]] $range_name [format %.0f $femtofarads] \
+            lappend rows [list [conditions [file join $run run.sp]] $range_name [femtofarads $pad] \
                 [format %.1f $s11] [format %.2f $bandwidth] [format %.2f $noise] [expr {$met ? "yes" : "no"}]]
-            lappend curve_lines($corner.$range_name) [format "%g %g %g %g" $femtofarads $s11 $bandwidth $noise]
+            lappend curve_lines($corner.$range_name) [format "%s %g %g %g" [femtofarads $pad] $s11 $bandwidth $noise]
         }
     }
 }
@@ -208,16 +208,15 @@ foreach key [array names curve_lines] {
 set header {conditions range "pad on each input (fF)" "S11 max (dB)" "-3 dB bandwidth (GHz)" \
     "NF at 500 MHz (dB)" "every binding row met"}
 if {$largest eq "none"} {
-    set held "met at no pad value"
+    set reach "met at no pad value"
 } else {
-    set held "met at both corners up to [format %g [expr {[string map {f e-15} $largest] * 1e15}]] fF,\
-        of [format %g [expr {[string map {f e-15} [lindex $pads end]] * 1e15}]] fF swept"
+    set reach "met at both corners up to [femtofarads $largest] fF, of [femtofarads [lindex $pads end]] fF swept"
 }
-set title "Input pad capacitance, extracted layout, every binding row $held"
+set title "Input pad capacitance, extracted layout, every binding row $reach"
 lappend tables pad [comment $names]\n\n[sweep::list_table $title $header $rows]
 
 # supply and common-mode rejection over mismatch at tt, high range
-set folder [simulate rejection_tt rejection [list --corner tt --samples $samples] $sweep_config]
+set folder [simulate rejection_tt rejection [list --corner tt --samples $samples] $sweep_config 0]
 set found [llength [glob -type d -directory [file join $folder spec rejection] *]]
 if {$found != $samples} {
     fail "$folder: $found run folders, $samples asked for"

@@ -50,13 +50,17 @@ proc spill {path text} {
 # A run outside the rows' own conditions may miss a limit, and signoff sim then
 # exits 1. That is a figure for the datasheet, but a run that gave no value, or
 # one simulated on a schematic, is not.
-proc statuses {folder} {
+# A bench without rows, as a design run's may be, passes rows 0.
+proc statuses {folder {rows 1}} {
     set path [file join $folder spec table.md]
     set lines [split [string trim [slurp $path]] \n]
     set found {}
     foreach line [lrange $lines 2 end] {
         set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
         lappend found [list [lindex $cells 0] [lindex $cells end]]
+    }
+    if {$rows && ![llength $found]} {
+        fail "$path holds no row"
     }
     return $found
 }
@@ -67,7 +71,7 @@ set times {}
 # rows that a run may leave without a value, because they are asked at fewer corners
 set unmeasured {}
 
-proc simulate {name bench arguments {configuration {}}} {
+proc simulate {name bench arguments {configuration {}} {rows 1}} {
     global config out jobs commands times unmeasured keep
     if {$configuration eq ""} {
         set configuration $config
@@ -80,7 +84,7 @@ proc simulate {name bench arguments {configuration {}}} {
     if {$keep && [file exists [file join $folder spec table.md]]} {
         puts "datasheet: $name kept from an earlier run"
         lappend times $name 0.0
-        return [checked $name $folder]
+        return [checked $name $folder $rows]
     }
 
     set log [open [file join $out $name.log] w]
@@ -106,12 +110,12 @@ proc simulate {name bench arguments {configuration {}}} {
         fail "$name: signoff sim exited with $status, see [file join $out $name.log]"
     }
     puts [format "datasheet: %s took %.0f s" $name $seconds]
-    checked $name $folder
+    checked $name $folder $rows
 }
 
-proc checked {name folder} {
+proc checked {name folder rows} {
     global out unmeasured
-    foreach row [statuses $folder] {
+    foreach row [statuses $folder $rows] {
         lassign $row about status
         if {[lsearch -exact $unmeasured $about] >= 0 && $status eq "not measured"} {
             continue
