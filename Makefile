@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 MODEL := build/model/ardband_amp.osdi
 
-.PHONY: all test reduce-test signoff layout model parameters eye compression picture bias crossings stages sweeps prbs datasheet integration clean
+.PHONY: all test reduce-test signoff layout model parameters eye compression picture bias crossings stages sweeps prbs datasheet integration receiver clean
 
 all: layout model
 	rm -rf build/signoff/ardband_amp.sim.*
@@ -18,6 +18,16 @@ all: layout model
 	tclsh scripts/results_table.tcl build/signoff/ardband_amp.sim.*/spec/values.csv
 
 test: model reduce-test layout signoff
+
+# the receive chain's benches at the typical corner, with the rows' own settings
+RX_BENCHES := lim_sp lim_dc lim_swing rx_eye rx_overload
+
+receiver: layout
+	rm -rf build/signoff/ardband_rx.sim.*
+	for bench in $(RX_BENCHES); do \
+	  $(SIGNOFF) sim signoff/ardband_rx.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+	tclsh scripts/results_table.tcl build/signoff/ardband_rx.sim.*/spec/values.csv
 
 layout: $(BLOCKS:%=build/layout/%.gds) build/layout/ardband_amp.gds
 

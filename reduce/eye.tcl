@@ -132,29 +132,72 @@ proc eye::wrap {j shift} {
     list [expr {$j - $slip * $phases}] [expr {($shift - $slip) % 127}]
 }
 
-# Inner height at the best phase: lowest one less highest zero, with each
-# sample labelled by its own bit. Phases within half a UI of the bit centre
-# that the correlation found are tried.
+# Inner height and swing at phase j, each sample labelled by its own bit: the
+# lowest one less the highest zero, and the mean one less the mean zero. The
+# result is empty where a phase holds no one or no zero.
+proc eye::inner {grid pattern j shift} {
+    lassign [wrap $j $shift] k slipped
+    set ones {}
+    set zeros {}
+    foreach {n v} [lindex $grid $k] {
+        if {[lindex $pattern [expr {($n + $slipped) % 127}]]} {
+            lappend ones $v
+        } else {
+            lappend zeros $v
+        }
+    }
+    if {![llength $ones] || ![llength $zeros]} {
+        return {}
+    }
+    set swing [expr {[tcl::mathop::+ {*}$ones] / [llength $ones]
+                     - [tcl::mathop::+ {*}$zeros] / [llength $zeros]}]
+    list [expr {[table::minimum $ones] - [table::maximum $zeros]}] $swing
+}
+
+# Inner height at the best phase, and that phase. Phases within half a UI of
+# the bit centre that the correlation found are tried.
 proc eye::height {grid pattern phase shift} {
     variable phases
     set best -Inf
+    set best_phase $phase
     for {set j [expr {$phase - $phases / 2}]} {$j <= $phase + $phases / 2} {incr j} {
-        lassign [wrap $j $shift] k slipped
-        set ones {}
-        set zeros {}
-        foreach {n v} [lindex $grid $k] {
-            if {[lindex $pattern [expr {($n + $slipped) % 127}]]} {
-                lappend ones $v
-            } else {
-                lappend zeros $v
-            }
-        }
-        if {![llength $ones] || ![llength $zeros]} {
+        set reading [inner $grid $pattern $j $shift]
+        if {![llength $reading]} {
             continue
         }
-        set best [expr {max($best, [table::minimum $ones] - [table::maximum $zeros])}]
+        if {[lindex $reading 0] > $best} {
+            set best [lindex $reading 0]
+            set best_phase $j
+        }
     }
-    return $best
+    list $best $best_phase
+}
+
+# Horizontal opening in UI: the span of phases around the best one over which
+# the inner height stays at or above half the swing at the best phase. A
+# closed eye opens over no phase.
+proc eye::opening {grid pattern phase shift} {
+    variable phases
+    set reading [inner $grid $pattern $phase $shift]
+    if {![llength $reading]} {
+        return 0.0
+    }
+    lassign $reading height swing
+    set half [expr {$swing / 2.0}]
+    if {$height <= 0 || $height < $half} {
+        return 0.0
+    }
+    set count 1
+    foreach step {-1 1} {
+        for {set j [expr {$phase + $step}]} {abs($j - $phase) < $phases && $count < $phases} {incr j $step} {
+            set reading [inner $grid $pattern $j $shift]
+            if {![llength $reading] || [lindex $reading 0] < $half} {
+                break
+            }
+            incr count
+        }
+    }
+    expr {double($count) / $phases}
 }
 
 proc eye::measure {times values start data ui} {
@@ -190,12 +233,15 @@ proc eye::measure {times values start data ui} {
     if {$latency < 0} {
         set latency [expr {$latency + 127}]
     }
-    set height [height $grid $pattern $phase $shift]
-    list $latency $height $correlation
+    lassign [height $grid $pattern $phase $shift] height best
+    list $latency $height $correlation [opening $grid $pattern $best $shift]
 }
 
 proc eye::main {arguments} {
-    set options [reduce::options $arguments {dir {} ui {} emf {} from {} data {}}]
+    set options [reduce::options $arguments {dir {} ui {} emf {} from {} data {} opening 0}]
+    if {[dict get $options opening] ni {0 1}} {
+        reduce::fail "--opening [dict get $options opening] is neither 0 nor 1"
+    }
     set ui [reduce::positive $options ui]
     set emf [reduce::positive $options emf]
     set start [dict get $options from]
@@ -210,7 +256,14 @@ proc eye::main {arguments} {
     }
 
     lassign [load [file join [dict get $options dir] eye.txt] $start] times values
-    lassign [measure $times $values $start $data $ui] latency height correlation
+    lassign [measure $times $values $start $data $ui] latency height correlation opening
+
+    # printed ahead of the height, so that a closed eye still reads as no opening
+    if {[dict get $options opening]} {
+        reduce::figure opening_ui {
+            set opening
+        }
+    }
     if {$height <= 0} {
         reduce::fail [format "the eye is closed (inner height %.4g V at the best phase)" $height]
     }

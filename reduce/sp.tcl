@@ -52,11 +52,15 @@ proc sp::load {directory} {
     set data [dict create frequency $frequency \
         noise_frequency [dict get $noise frequency] \
         noise [dict get $noise onoise_spectrum]]
-    foreach ed [dict get $forward ed] vin [dict get $forward vin] vout [dict get $forward vout] {
+    foreach f $frequency ed [dict get $forward ed] vin [dict get $forward vin] vout [dict get $forward vout] {
         set gain [complex::divide $vout $ed]
         dict lappend data s11 [complex::subtract [complex::scale [complex::divide $vin $ed] 2.0] {1.0 0.0}]
         dict lappend data s21 [complex::scale $gain 2.0]
         dict lappend data gain [complex::magnitude $gain]
+        if {[complex::magnitude $vin] == 0.0} {
+            reduce::fail [format "sp_forward.txt: vin is zero at %g Hz" $f]
+        }
+        dict lappend data pins [complex::divide $vout $vin]
     }
     foreach ed [dict get $reverse ed] vin [dict get $reverse vin] vout [dict get $reverse vout] {
         dict lappend data s12 [complex::scale [complex::divide $vin $ed] 2.0]
@@ -88,6 +92,27 @@ proc sp::bandwidth {frequency s21} {
     }
     reduce::fail [format "|S21| stays within 3 dB of its 100 MHz value up to the last point, %g Hz" \
         [lindex $frequency end]]
+}
+
+# first fall of 3 dB below the 100 MHz value towards the lowest frequency, in MHz
+proc sp::lower_corner {frequency s21} {
+    set reference [s21_db $frequency $s21 100e6]
+    set target [expr {$reference - 3.0}]
+    set previous_frequency 100e6
+    set previous_db $reference
+    foreach f [lreverse $frequency] db [lreverse [decibels $s21]] {
+        if {$f >= 100e6 * (1 - 1e-9)} {
+            continue
+        }
+        if {$db <= $target} {
+            set weight [expr {($previous_db - $target) / ($previous_db - $db)}]
+            return [expr {exp(log($previous_frequency) + $weight * log($f / $previous_frequency)) / 1e6}]
+        }
+        set previous_frequency $f
+        set previous_db $db
+    }
+    reduce::fail [format "the gain stays within 3 dB of its 100 MHz value down to the first point, %g Hz" \
+        [lindex $frequency 0]]
 }
 
 # largest |S11| or |S22| from 10 MHz to 1 GHz
@@ -222,7 +247,10 @@ proc sp::write_curves {directory data} {
 }
 
 proc sp::main {arguments} {
-    set options [reduce::options $arguments {dir {}}]
+    set options [reduce::options $arguments {dir {} pins 0}]
+    if {[dict get $options pins] ni {0 1}} {
+        reduce::fail "--pins [dict get $options pins] is neither 0 nor 1"
+    }
     set data [load [dict get $options dir]]
     dict with data {}
     check_phase $frequency $s21
@@ -237,6 +265,13 @@ proc sp::main {arguments} {
     reduce::figure gd_var_ps {delay_spread $frequency $s21}
     reduce::figure k_min {k_min $frequency $s11 $s21 $s12 $s22}
     reduce::figure delta_max {delta_max $frequency $s11 $s21 $s12 $s22}
+
+    # gain from the input pins to the load, for a block behind an on-chip termination
+    if {[dict get $options pins]} {
+        reduce::figure pin_gain_100m_db {s21_db $frequency $pins 100e6}
+        reduce::figure pin_bw3db_ghz {bandwidth $frequency $pins}
+        reduce::figure pin_lf3db_mhz {lower_corner $frequency $pins}
+    }
 
     write_curves [dict get $options dir] $data
 }

@@ -1,4 +1,4 @@
-.subckt limiter_buffer vdd vss in_p in_n out_p out_n vbn
+.subckt limiter_buffer vdd vss in_p in_n out_p out_n vbn pd
 
 * pre-driver pair
 * W 24 keeps the input near 38 fF a side on the last cell's 370 ohm
@@ -42,9 +42,15 @@ xref_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=1 ad=1.74 as=
 xref_n bias_p vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.90 pd=10.58 ps=21.16
 
 * RD 500 ohm as 2 segments of 1 kohm
-xrout_p1 vdd out_p vss sky130_fd_pr__res_high_po_5p73 l=15.56
-xrout_p2 vdd out_p vss sky130_fd_pr__res_high_po_5p73 l=15.56
-xrout_n1 vdd out_n vss sky130_fd_pr__res_high_po_5p73 l=15.56
-xrout_n2 vdd out_n vss sky130_fd_pr__res_high_po_5p73 l=15.56
+xrout_p1 load out_p vss sky130_fd_pr__res_high_po_5p73 l=15.56
+xrout_p2 load out_p vss sky130_fd_pr__res_high_po_5p73 l=15.56
+xrout_n1 load out_n vss sky130_fd_pr__res_high_po_5p73 l=15.56
+xrout_n2 load out_n vss sky130_fd_pr__res_high_po_5p73 l=15.56
+
+* header over both RD, off in pd
+* Without it RD charges the port's 100 nF towards vdd through 500 ohm all through
+* a power-down, 0.45 mA still 80 us in, and the output must come back on waking.
+* 2.7 mA through about 10 ohm, a common-mode drop near 30 mV
+xheader load pd vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 .ends limiter_buffer

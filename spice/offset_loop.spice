@@ -35,11 +35,13 @@ xref_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xsmooth filter gate_p vss sky130_fd_pr__res_high_po_0p35 l=90 $ 100 kohm
 xsmooth_cap gate_p vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 3.6 MHz with xsmooth
 
-* feedback pair, 50 uA a side into cell 1's loads
+* feedback pair, 100 uA a side into cell 1's loads
+* Range about 80 mV at cell 1's output. At 50 uA a side one sample of 16 on the
+* extracted amplifier ran out of it and the output stood at -294 mV.
 * The loop's sign is set here: xfeed_p's drain on inject_p makes a positive sense difference sink more from inject_p.
 xfeed_p inject_p gate_p source_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfeed_n inject_n reference source_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdegenerate source_p source_n vss sky130_fd_pr__res_high_po_1p41 l=6 $ 1.5 kohm, full steering at about 0.25 V
-xtail_p source_p vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 50 uA
-xtail_n source_n vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 50 uA
+xdegenerate source_p source_n vss sky130_fd_pr__res_high_po_1p41 l=12 $ 3 kohm, keeps the loop's gain of the 50 uA design
+xtail_p source_p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 100 uA
+xtail_n source_n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 100 uA
 .ends offset_loop

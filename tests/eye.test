@@ -14,8 +14,9 @@ set data 400e-6
 set pattern [prbs7::sequence]
 
 # NRZ with 40 ps edges centred on the bit boundaries, on an uneven time grid
-# of 5 to 25 ps steps, with the bits in before placed ahead of from
-proc waveform {name levels {before {}} {delay 0.0}} {
+# of 5 to 25 ps steps or an even one of step, with the bits in before placed
+# ahead of from
+proc waveform {name levels {before {}} {delay 0.0} {step 0.0}} {
     global ui from
     set all [concat $before $levels]
     set begin [expr {$from - [llength $before] * $ui + $delay}]
@@ -24,7 +25,7 @@ proc waveform {name levels {before {}} {delay 0.0}} {
     expr {srand(7)}
     set times {}
     set values {}
-    for {set t [expr {$begin - $delay}]} {$t < $end} {set t [expr {$t + 5e-12 + 20e-12 * rand()}]} {
+    for {set t [expr {$begin - $delay}]} {$t < $end} {set t [expr {$t + ($step > 0 ? $step : 5e-12 + 20e-12 * rand())}]} {
         lappend times $t
     }
     lappend times $end
@@ -220,6 +221,58 @@ test eye-3.4 {a table cut off in its last row fails} -body {
     puts -nonewline $channel " 4.00200000000000e-04 "
     close $channel
     set result [eye $directory]
+    list [expr {[dict get $result status] != 0}] [dict get $result stdout]
+} -result {1 {}}
+
+# horizontal opening, asked with --opening 1
+proc opened {directory} {
+    global ui from data
+    eye $directory --ui $ui --emf 0.04 --from $from --data $data --opening 1
+}
+
+test eye-4.1 {clean NRZ with 40 ps edges opens 380 ps of 400, to a phase} -body {
+    # the inner height rises over 20 ps from each edge's centre and reaches
+    # half the swing 10 ps in; a 1 ps grid keeps the ramps' corners, which
+    # the uneven grid cuts
+    set result [opened [waveform open_clean [levels 254 0.1] [settling] 0.0 1e-12]]
+    set figures [synthetic::figures $result]
+    list [dict get $result status] [expr {abs([dict get $figures opening_ui] - 0.95) <= 1.0 / 64}] \
+        [synthetic::close_to [dict get $figures height_db] 20.0 1e-6]
+} -result {0 1 1}
+
+test eye-4.2 {the opening does not move with a 0.3 UI latency} -body {
+    global ui
+    set result [opened [waveform open_late [levels 300 0.1] [lead 0.1] [expr {0.3 * $ui}] 1e-12]]
+    list [dict get $result status] [expr {abs([dict get [synthetic::figures $result] opening_ui] - 0.95) <= 1.0 / 64}]
+} -result {0 1}
+
+test eye-4.3 {one post-cursor of 20 mV narrows the opening to 373.5 ps} -body {
+    # half the swing is 0.1 V, reached 14 ps after an edge's centre by the
+    # lowest one and 12.5 ps before the next by the highest zero
+    set result [opened [waveform open_isi [levels 254 0.1 0.02] [settling] 0.0 1e-12]]
+    list [dict get $result status] [expr {abs([dict get [synthetic::figures $result] opening_ui] - 373.5 / 400) <= 1.0 / 64}]
+} -result {0 1}
+
+test eye-4.4 {a closed eye opens over no phase and still fails} -body {
+    global pattern
+    set wrong $pattern
+    for {set n 3} {$n < 127} {incr n 10} {
+        lset wrong $n [expr {1 - [lindex $wrong $n]}]
+    }
+    set result [opened [waveform open_wrong [levels 254 0.1 0.0 $wrong] [settling]]]
+    list [expr {[dict get $result status] != 0}] [string trim [dict get $result stdout]] \
+        [string match "*eye is closed*" [dict get $result stderr]]
+} -result {1 {opening_ui = 0} 1}
+
+test eye-4.5 {an inverted copy still fails with no figure} -body {
+    set result [opened [waveform open_inverted [levels 254 -0.1] [settling]]]
+    list [expr {[dict get $result status] != 0}] [dict get $result stdout] \
+        [string match "*inverted*" [dict get $result stderr]]
+} -result {1 {} 1}
+
+test eye-4.6 {--opening takes 0 or 1 only} -body {
+    global ui from data
+    set result [eye [waveform open_option [levels 254 0.1]] --ui $ui --emf 0.04 --from $from --data $data --opening 2]
     list [expr {[dict get $result status] != 0}] [dict get $result stdout]
 } -result {1 {}}
 

@@ -462,5 +462,74 @@ test sp-10.5 {a noise grid outside the S-parameter grid writes no NF file and fa
         [string match "*sp_nf.txt not written*" [dict get $result stderr]]
 } -result {1 0 1 1}
 
+# band-pass behind a termination: S21 = 5 (j f / fl) / (1 + j f / fl) / (1 + j f / fh)
+set wide [synthetic::grid 1e4 2e10 50]
+set low_corner 3e5
+proc band_pass {f} {
+    global low_corner pole
+    set x [expr {$f / $low_corner}]
+    set high [complex::divide {5.0 0.0} [list 1.0 [expr {$f / $pole}]]]
+    complex::multiply $high [complex::divide [list 0.0 $x] [list 1.0 $x]]
+}
+proc band_pass_db {f} {
+    expr {20.0 * log10([complex::magnitude [band_pass $f]] / 1.1)}
+}
+
+# the -3 dB point below 100 MHz, by bisection on the analytic response
+proc band_pass_lower {} {
+    set target [expr {[band_pass_db 1e8] - 3.0}]
+    set a 1e4
+    set b 1e8
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {sqrt($a * $b)}]
+        if {[band_pass_db $middle] > $target} {
+            set b $middle
+        } else {
+            set a $middle
+        }
+    }
+    expr {sqrt($a * $b)}
+}
+
+proc pins_reference {name s21} {
+    set directory [synthetic::folder $name]
+    synthetic::sp_files $directory $::wide [synthetic::constant $::wide {0.1 0.0}] $s21 \
+        [synthetic::constant $::wide {0.001 0.0}] [synthetic::constant $::wide {0.1 0.0}]
+    synthetic::run sp.tcl --dir $directory --pins 1
+}
+
+set band [pins_reference band [lmap f $wide {band_pass $f}]]
+
+test sp-11.1 {band-pass: pin figures printed with the others} -body {
+    list [dict get $band status] [lsort [dict keys [synthetic::figures $band]]]
+} -result {0 {bw3db_ghz delta_max gd_mean_ps gd_var_ps k_min nf_500m_db nf_max_db pin_bw3db_ghz pin_gain_100m_db pin_lf3db_mhz s11_max_db s21_100m_db s22_max_db}}
+
+test sp-11.2 {band-pass: pin gain is vout over vin, not over half the emf} -body {
+    synthetic::close_to [figure $band pin_gain_100m_db] [band_pass_db 1e8] 0.001
+} -result 1
+
+test sp-11.3 {band-pass: lower -3 dB point} -body {
+    set expected [expr {[band_pass_lower] / 1e6}]
+    list [synthetic::close_to [figure $band pin_lf3db_mhz] $expected [expr {0.005 * $expected}]] \
+        [expr {abs([figure $band pin_lf3db_mhz] - $low_corner / 1e6) < 0.02 * $low_corner / 1e6}]
+} -result {1 1}
+
+test sp-11.4 {band-pass: upper -3 dB point of the pin gain} -body {
+    set expected [figure $band bw3db_ghz]
+    synthetic::close_to [figure $band pin_bw3db_ghz] $expected [expr {0.002 * $expected}]
+} -result 1
+
+test sp-11.5 {a response with no lower corner in the sweep prints none and fails} -body {
+    set flat [pins_reference flat [synthetic::pole $wide 5.0 $pole]]
+    list [expr {[dict get $flat status] != 0}] [dict exists [synthetic::figures $flat] pin_lf3db_mhz] \
+        [dict exists [synthetic::figures $flat] pin_gain_100m_db] \
+        [string match "*pin_lf3db_mhz not decided*down to the first point*" [dict get $flat stderr]]
+} -result {1 0 1 1}
+
+test sp-11.6 {--pins takes 0 or 1 only} -body {
+    set result [synthetic::run sp.tcl --dir [reference pins_option] --pins yes]
+    list [expr {[dict get $result status] != 0}] [dict get $result stdout]
+} -result {1 {}}
+
 synthetic::cleanup
 cleanupTests
