@@ -41,7 +41,7 @@ xsmooth_cap gate_p vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 3.6 MHz with xsmoo
 * The loop's sign is set here: xfeed_p's drain on inject_p makes a positive sense difference sink more from inject_p.
 xfeed_p inject_p gate_p source_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xfeed_n inject_n reference source_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdegenerate source_p source_n vss sky130_fd_pr__res_high_po_1p41 l=12 $ 3 kohm, keeps the loop's gain of the 50 uA design
+xdegenerate source_p source_n vss sky130_fd_pr__res_high_po_1p41 l=15 $ 3.7 kohm, sets the loop gain
 xtail_p source_p vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 100 uA
 xtail_n source_n vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 100 uA
 .ends offset_loop
