@@ -463,6 +463,79 @@ The time stamps must resolve a picosecond at 400 us. The eye bench sets ngspice'
 
 Rollett K above 1 proves unconditional stability only together with a determinant of S under 1 in magnitude. The ``sp`` reduction therefore prints the largest |S11 S22 - S12 S21| from 10 MHz to 10 GHz as ``delta_max`` beside ``k_min``, and the row ``stability_delta`` of the project's own holds it under 1 in both ranges at every corner. It reads 0.34 to 0.37 (``signoff run signoff/ardband_amp.toml``), largest at 10 GHz where S11 approaches 0.83. Its tests include a network with K above 1 and a determinant of 1.96, which K alone would pass.
 
+Limiting stage
+--------------
+
+The limiter sits behind the amplifier on chip. ``limiter_input`` terminates the amplifier's outputs in 100 ohm and AC-couples them into six ``limiter_cell`` instances in a row. ``limiter_buffer`` drives the port, and ``offset_loop`` senses the buffer's on-chip outputs and feeds a correcting current into the first cell's loads. ``limiter_bias`` biases every tail through ``vbn``. ``ardband_rx`` wires the amplifier into the limiter. The figures in this section are from ``signoff run signoff/ardband_rx.toml``, which simulates the limiter's leaves as schematics with estimated wire loads in ``spice/limiter.spice`` and the amplifier's leaves as extracted layouts, unless another run is named. Runs named scratch were design runs on copies that are not committed.
+
+Gain cells
+~~~~~~~~~~
+
+Six cells of about 7.8 dB follow the plan's finding P3, since four cells of 10 to 12 dB would not reach 1.75 GHz. Each cell is a 30/0.15 um NMOS pair in 5 um fingers on a 150/0.5 um tail, with res_high_po loads of about 380 ohm. At tt the tail carries 1.31 mA, the pair runs at 21.8 uA/um with gm 7.5 mS and ro 2.3 kohm, and gm times RD in parallel with ro is about 2.45. A 2.5 x 2.5 um MIM from each input to its in-phase output cancels most of the pair's Miller capacitance on the previous cell's load. In a scratch run with stand-ins for the buffer and the loop it took six cells from 1.85 to 2.57 GHz at tt with no peaking. The limiter's bandwidth is 2.34 GHz at tt and 2.14 GHz at ss_hot, the lowest.
+
+Gain over temperature
+~~~~~~~~~~~~~~~~~~~~~
+
+The cells' gain is meant to hold hot by their bias. ``limiter_bias`` is a beta multiplier of the limiter's own whose diode device is a 5/0.15 um NMOS finger at the cells' current density, with a res_high_po resistor like the cells' loads, so that the cells' gm follows one over that resistor and the gain is a ratio of two resistors. The limiter's gain from its pins (``signoff sim signoff/ardband_rx.toml lim_sp --corner ff_hot`` and ``--corner ss_hot`` with ``--at temp=-20,27,65,105``, both at 1.7 V with R and C high) is:
+
+=========  ================  ================
+temp (C)   ff, 1.7 V (dB)    ss, 1.7 V (dB)
+=========  ================  ================
+-20        54.26             49.09
+27         51.82             50.25
+65         48.22             51.00
+105        45.83             51.63
+=========  ================  ================
+
+At ss the gain rises 2.5 dB from -20 to 105 C, and at ff it falls 8.4 dB, about 1.2 dB for each of the seven stages. The bias does not yet hold the gain hot at ff as the plan asks. An operating point at ff, 1.7 V (scratch, schematic) shows the tail rising from 0.93 to 1.39 mA between -20 and 105 C while the pair's gm falls from 7.44 to 6.62 mS and its gds rises from 0.54 to 0.62 mS, so the L = 0.15 um diode of the core follows the pairs' gm only to within about 1 dB a cell. ``lim_gain`` still holds with 5.8 dB to spare at ff_hot. The receiver's corner release takes this up, and ``signoff/pending`` says so.
+
+Input coupling
+~~~~~~~~~~~~~~
+
+The amplifier's outputs rest at 0.40 to 0.82 V over the corners, too low for the cells' pair and tail, so the limiter's input is AC-coupled on chip. Four 400 ohm res_high_po units in parallel terminate the pins in 100 ohm differentially and carry no DC. One 30 x 30 um MIM of 1.8 pF a side couples each pin to the first cell, whose gates return through 400 kohm a side (four 106 um segments of 0.35 um res_high_po) to a level replica, ten cell loads in series on a twentieth of a tail. The first cell then rests at 1.51 V at tt, where the others rest at 1.55 V. The coupling's corner is 0.22 MHz nominal, and the 400 kohm carry no DC, so their mismatch adds no offset.
+
+Offset loop
+~~~~~~~~~~~
+
+The loop is a balanced RC integrator, 0.9 Mohm of res_high_po and 5.4 pF of MIM a side, around a 40/8 um NMOS pair in weak inversion on about 17 uA with an lvt PMOS mirror. Its output drives one gate of a 4/0.15 um feedback pair through a 100 kohm and 0.45 pF low-pass, against a diode reference on the other gate. The pair has 3.7 kohm between its sources and 100 uA tails, and its drains sink from the first cell's outputs, which sets the loop's sign. The integrator's resistors and capacitors carry no DC, so only the 40/8 um pair and the lvt mirror set the loop's own offset. The loop's gain times its filter's corner sets the lower -3 dB frequency with the input coupling. ``lim_lf`` reads 0.50 MHz at tt, 0.26 MHz at ff_hot and 0.90 MHz at ff_cold, where the chain's gain is highest. Above about 2 MHz the integrator's capacitor feeds its input through to its output, and S21 of the limiter rises 1.4 dB above its 100 MHz value near 3 MHz at tt (``sp_curves.txt`` of the ``lim_sp`` run). No row bounds it. A limited signal does not see it, and the receiver's corner release is to bring it down.
+
+The loop's own offset reaches the output whole, while it returns the cells' offsets divided by its gain, so the output offsets of ``lim_offset`` bound it. Over 16 samples at tt they lie from 0.001 to 1.13 mV. Nominal, the output reads 0.25 to 0.40 mV at the five corners (``lim_offset_nominal``), a systematic offset of the loop's one-sided integrator and reference. From a supply ramp of 10 us the output comes within 5 mV of its final offset 29 to 34 us after the ramp at the five corners, bias start included (``settle_us`` of the ``lim_dc`` bench). The correction range is 100 uA a side, about 80 mV at the first cell's output.
+
+Output buffer
+~~~~~~~~~~~~~
+
+A 24/0.15 um pre-driver on 1.65 mA with 260 ohm loads keeps the last cell's load near 38 fF a side. It drives an 80/0.15 um output pair on a 7.5 mA tail. PMOS load sources carry 2.2 mA a side, so that RD can be 385 ohm at a 1.13 V output level, and the port sees about 44 ohm. The limited swing at the port reads 602 mVpp at tt and 440 to 704 mVpp at the other corners, lowest at ss_cold, where the constant-gm core's current is 28 % under tt. The output is not back-terminated, and a scratch run of the buffer alone read 3.5 dB of return loss at 1 GHz.
+
+Bias and power-down
+~~~~~~~~~~~~~~~~~~~
+
+``limiter_bias`` is a K = 4 beta multiplier with a 790 ohm res_high_po, lvt self-cascodes on both core devices, which cut its current's movement from 1.7 to 1.9 V from 13 to 7 %, and an lvt PMOS mirror of 96/1 um. Its start-up compares a quarter copy of the core current with a weak sink on ``gate_p`` and injects only while the core is dead, so no node holds a decision. A high ``pd`` clamps both core gates and ``vbn``, which turns off every tail of the limiter, and opens a PMOS header over the buffer's RD, so that RD does not charge the port's coupling capacitor through a power-down. In scratch runs of the bias alone on its schematic it started from 1 us and 10 ms ramps and after dips to 0 and 0.3 V for 20 us and 1 ms at the five corners, and brought ``vbn`` back within 1 dB in 87 to 172 ns after ``pd`` fell. The chain powered down draws 0.089 uA at tt, of which the limiter draws 0.008 uA, and 22 uA at ff_hot, where the amplifier's header leakage gives 19 uA (``chain_pd_idd_ua`` and ``pd_idd_ua`` of the ``lim_dc`` bench, read over the last 10 us of 90 us in ``pd``). The chain's wake is not yet a row.
+
+Operating point at tt
+~~~~~~~~~~~~~~~~~~~~~
+
+From an operating point of the limiter alone on its schematics (scratch).
+
+==================================  ===========
+quantity                            value
+==================================  ===========
+limiter supply current              17.7 mA
+limiter power (``lim_power``)       31.9 mW
+``vbn``                             0.80 V
+bias core current                   117 uA
+cell tail                           1.31 mA
+cell output level (cell 3)          1.55 V
+cell tail node (cell 3)             0.65 V
+pair Vdsat, tail Vdsat              0.11 V, 0.16 V
+first cell's input level            1.51 V
+buffer pre-driver tail              1.65 mA
+buffer output tail                  7.5 mA
+buffer output level                 1.13 V
+loop integrator output              1.09 V
+==================================  ===========
+
+The ``rx_eye`` bench drives the whole chain in the high range with 2.5 Gb/s PRBS7 at 5 mVpp of EMF and opens 0.75 to 0.86 UI at half the swing over the five corners, and ``rx_overload`` at 800 mVpp in the low range 0.89 to 0.92 UI. The eye bench limits the step to 1 us over its 400 us ramp and takes ngspice's own steps over the data.
+
 Design failures
 ---------------
 
@@ -541,3 +614,23 @@ Design failures
 **Drain metal cut back on the gain pair.** Cutting each drain strip's met1 back to its own bus saved about 10 fF a side at d2 and about 19 MHz at ss_hot, but then up to 0.2 mA a strip at ff_cold runs along a 0.17 um li strip for up to 5.6 um. The kit gives no current limit for li1, so the drain metal stays full length.
 
 **Layout slips in the redrawn gain stage and driver.** The 0.18 um pair first kept the gate-strap poly edges of a 0.15 um device, which were set from half the length. The generator's finger pitch is 0.48 um at both lengths, so only the straps had to follow the length. The wider followers brought the driver's vdd met3 bar 0.36 um from the top's vdd drop, under the 0.4 um that met3 wider than 3 um needs even to the same net in another cell (12 Magic and one KLayout error), and the drop was moved. A global Tcl name for the followers' gate straps also named the resistor heads further down the script and was renamed before it did harm. With split tails an A unit and a B unit of the pair could no longer share a source strip, which would have shorted tail_p to tail_n, so each run of like units became its own device. A via4 drawn over a MIM's top plate cut the generator's own contact array (six Magic errors), and the via4 now sit on met4 tabs in the array's gap. A via2's grown met2 overhung its run by 0.01 um, 0.11 um from the inverter's drain (met2.2 in both decks).
+
+**Limiter gain on its own bias.** The cells were first sized on an ideal 1.5 mA tail. The limiter's own bias, tuned on a replica whose tail had 15 um fingers, gave 1.31 mA at tt in the cells' 5 um fingers, and the chain read 40.3 dB at tt in a scratch run with stand-ins for the buffer and the loop, at the row's limit. RD went from 348 to 380 ohm (``l`` 5.0 to 5.6 um), and the level replica followed.
+
+**Loop out of range on one sample.** With 50 uA tails on the feedback pair, the correction range was about 40 mV at the first cell's output. Sample 14 of ``lim_offset`` on the extracted amplifier read -294 mV, with the integrator's output at 0.36 V against its rail, while the same sample on the schematic read -0.44 mV, because the mismatch draws follow the netlist. The tails went to 100 uA and the degeneration from 1.5 to 3 kohm, which keeps the loop's gain. Sample 14 then read -0.01 mV.
+
+**Power-down current into the port.** The first ``lim_dc`` run read 449 uA 80 us into ``pd``. With its tail off, the buffer's RD charged the port's 100 nF towards vdd through about 550 ohm, a time constant of 55 us, and the output would have had to come back on waking. A 200/0.15 um PMOS header over both RD, off in ``pd``, leaves the output floating on the capacitor's charge. The limiter then draws 0.008 uA in ``pd`` at tt.
+
+**Swing at ss_cold.** ``lim_swing`` read 337 mVpp at ss_cold against at least 400, with 463 mVpp at tt. The buffer's tail follows the constant-gm core, whose current is 28 % lower at ss_cold. The tail went from 620 to 840 um (6.2 to 7.5 mA at tt), the load sources' reference with it, RD from 500 to 385 ohm to keep the output level, and the output pair from 60 to 80 um, where 60 um read 411 mVpp at ss_cold. The swing now lies from 440 to 704 mVpp over the five corners, and the power at tt rose from 28.3 to 31.9 mW.
+
+**Lower corner at ff_cold.** The larger buffer raised the chain's gain 1.5 dB, and with it the loop's gain, so ``lim_lf`` read 0.98 MHz at ff_cold against at most 1 MHz. The feedback pair's degeneration went from 3 to 3.7 kohm, and ff_cold reads 0.90 MHz.
+
+**Limiter benches on a singular operating point.** ``lim_sp`` at ff, 1.7 V, -20 C read -27.8 dB. The limiter's input pins have no DC path behind the port's 100 nF, the operating point was singular at that node, and ngspice's transient fallback ended in a state with both outputs near 0.35 V, which a transient from it leaves within 200 us. Each limiter bench now puts 1 Gohm across the port's coupling capacitors and refuses an operating point whose outputs rest under 0.8 V or more than 50 mV apart. The point then reads 54.3 dB. ``lim_dc`` starts from all nodes at zero with ``uic``, since its operating point at zero supply had also fallen back to a transient in three samples.
+
+**First cuts of the limiter's blocks.** Each block met failures on its own scratch bench before the chain was joined.
+
+- Bias. With all supplies at zero its operating point was singular at ss until the start-up's sink went from L = 20 to 8 um. A plain PMOS mirror needed 1.43 V of Vsg at ss, put the K device in triode and ran away to a 2.1 mA tail, so the mirror is lvt. Core fingers of 3 um against the pairs' 5 um shifted the threshold by about 40 mV and broke the tracking of gm with temperature. The K device's drain followed vdd, and its drain-induced barrier lowering moved the current 13 % from 1.7 to 1.9 V until the self-cascodes were added.
+- Buffer. The first cut read -1.46 dB into the port. Larger devices raised the gain but left the pre-driver's node, about 90 fF, as the bandwidth limit. A plain 200 ohm RD capped the swing near 512 mVpp, which the PMOS load sources lift. Their drains cut the bandwidth to 5.55 GHz until 0.2 mA moved from the output tail to the pre-driver.
+- Loop. A symmetric transconductor with a 1 to 20 current division had an offset sigma of 2.4 mV from its small lvt mirror units, so the filter became an RC integrator whose passives carry no DC. An lvt cascode on the integrator's pair latched at power-up with its inputs 0.3 V apart, so the pair is L = 8 um instead. A node named ``null`` is ground to ngspice and tied the integrator's output down until it was renamed ``nulled``. The integrator's capacitor fed the input through above 2 MHz and raised the gain 1.6 dB near 5 MHz, which the nulling resistor and the low-pass ahead of the feedback pair bring to about 0.9 dB.
+
+**Measure of a differential node.** ngspice's ``meas`` takes no ``v(a,b)``, and the first ``lim_dc`` and ``lim_swing`` runs stopped on it. The benches form the difference with ``let`` first.

@@ -255,3 +255,33 @@ Findings P1 and P2 of the review of the power-down and limiter plan, with the fi
      - blocker
      - xstart6 in series with the injector, off in pd. The clamps of ``gate_p`` and ``vbp`` arm the stateless start-up by themselves, and the falling edge of pd opens the clamps and lets xstart1 start the core.
      - Row pd_idd as above. Fault ``startup_one_shot`` as one_shot_after_pd, a latch that pd clamps but leaves set, gives no wake at any of the five corners (``signoff run``, 0.03 to 0.06 mA and the output 99 to 102 dB under its working amplitude 300 us after pd falls).
+
+Limiter as built against the plan review
+----------------------------------------
+
+Findings P3 to P5 of the review of the power-down and limiter plan, with the fix as built at tt and the runs that test it. The limiter's leaves are schematics, and the figures are from ``signoff run signoff/ardband_rx.toml`` at its five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - P3
+     - Four cells of 10 to 12 dB reach about 1.74 GHz at tt and fall under 1.5 GHz at ss_hot after extraction, cells biased from the L = 2 um core lose 3 to 4 dB at ff_hot, and the output buffer alone takes 11 to 15 mW.
+     - serious
+     - Six cells of about 7.8 dB at gm/Id about 10, each with a MIM from input to in-phase output against the pair's Miller capacitance. A bias core of the limiter's own at the cells' L and density. A buffer of 9.2 mA with a pre-driver and PMOS load sources. The limiter takes 31.9 mW at tt.
+     - Rows lim_gain (45.8 to 54.3 dB), lim_bw_tt (2.34 GHz), lim_bw (2.14 to 2.79 GHz) and lim_power (31.9 mW), all met. The gain still falls 8.4 dB from -20 to 105 C at ff, 1.7 V (``lim_sp`` with ``--at temp``), which the design notes give and ``signoff/pending`` keeps open for the receiver's corner release.
+   * - P4
+     - A 10 kHz filter with 40 dB of loop gain puts the high-pass corner at 1 MHz nominal and about 2.5 MHz at ff_cold, and a DC-coupled NMOS input cannot take the amplifier's 0.40 to 0.82 V output level.
+     - serious
+     - AC coupling on chip through 1.8 pF and 400 kohm a side, 0.22 MHz nominal. The loop's filter is an RC integrator of 0.9 Mohm and 5.4 pF a side around a high-gain pair, whose corner the feedback pair's degeneration sets.
+     - Row lim_lf at every corner, 0.26 to 0.90 MHz, highest at ff_cold. The reduction's lower corner has tests of a known band-pass and of a response with no lower corner, which prints none and fails.
+   * - P5
+     - A sigma of offsets passes a systematic 50 mV offset, an offset behind the port's 100 nF reads zero for any circuit, and an operating point settles a sign-reversed loop at its unstable balance.
+     - serious
+     - The ``lim_dc`` bench reads the buffer's on-chip output 300 us after a transient from all nodes at zero. Row lim_offset takes the largest absolute offset of 16 samples, and lim_offset_nominal reads every corner.
+     - lim_offset 0.001 to 1.13 mV over 16 samples at tt, and lim_offset_nominal 0.25 to 0.40 mV. The reversed-loop fault latches to 1.08 to 1.13 V at all five corners in nominal runs and fails lim_offset_nominal. The first 16-sample run caught a loop out of range on one sample, which the design notes record with its fix.
