@@ -459,6 +459,10 @@ Measurement
 
 The eye reduction knows the bit pattern. It samples the output once a bit at 64 phases, finds the latency by correlating the samples with the PRBS7 sequence that ``reduce/prbs7.tcl`` generates, and fails on an inverted output or on a best correlation under 0.5. The inner height is then the lowest one less the highest zero, each sample labelled by its own bit, at the best phase within half a UI of the latency. A wrong bit therefore closes the eye instead of reading as a small height. The ``eye`` bench prints the height, the latency (169 ps at tt) and the correlation with the pattern.
 
+For the receive chain the eye reduction also prints, when asked with ``--opening 1``, the horizontal opening: the span of phases around the best one, in UI, over which the inner height stays at or above half the swing, the swing being the mean one less the mean zero at the best phase. A closed eye prints an opening of zero and still fails on its height. Its tests take clean 40 ps edges, which open 380 ps of 400, the same at a 0.3 UI latency, one post-cursor that narrows it to 373.5 ps, a closed eye and an inverted one, on a 1 ps time grid, since the uneven grid of the other tests cuts the ramps' corners.
+
+The ``sp`` reduction, asked with ``--pins 1``, prints the gain from the input pins to the load, vout over vin, with its upper and lower -3 dB points from the 100 MHz value. A block behind an on-chip termination, as the limiter is, is judged by it. Its tests take a known band-pass and a response with no lower corner in the sweep, which prints none and fails.
+
 The time stamps must resolve a picosecond at 400 us. The eye bench sets ngspice's ``numdgt`` to 15, and a repeated time stamp fails the read.
 
 Rollett K above 1 proves unconditional stability only together with a determinant of S under 1 in magnitude. The ``sp`` reduction therefore prints the largest |S11 S22 - S12 S21| from 10 MHz to 10 GHz as ``delta_max`` beside ``k_min``, and the row ``stability_delta`` of the project's own holds it under 1 in both ranges at every corner. It reads 0.34 to 0.37 (``signoff run signoff/ardband_amp.toml``), largest at 10 GHz where S11 approaches 0.83. Its tests include a network with K above 1 and a determinant of 1.96, which K alone would pass.

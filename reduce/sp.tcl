@@ -73,46 +73,61 @@ proc sp::s21_db {frequency s21 at} {
     table::interpolate $frequency [decibels $s21] $at
 }
 
-# first fall of 3 dB below the 100 MHz value, in GHz
-proc sp::bandwidth {frequency s21} {
+# First fall of 3 dB below the 100 MHz value, in Hz, walking up or down from
+# 100 MHz, interpolated in log frequency. Empty where none falls.
+proc sp::fall {frequency s21 direction} {
     set reference [s21_db $frequency $s21 100e6]
     set target [expr {$reference - 3.0}]
     set previous_frequency 100e6
     set previous_db $reference
-    foreach f $frequency db [decibels $s21] {
-        if {$f <= 100e6 * (1 + 1e-9)} {
+    set points $frequency
+    set levels [decibels $s21]
+    set beyond sp::above
+    if {$direction eq "down"} {
+        set points [lreverse $points]
+        set levels [lreverse $levels]
+        set beyond sp::below
+    }
+    foreach f $points db $levels {
+        if {![{*}$beyond $f]} {
             continue
         }
         if {$db <= $target} {
             set weight [expr {($previous_db - $target) / ($previous_db - $db)}]
-            return [expr {exp(log($previous_frequency) + $weight * log($f / $previous_frequency)) / 1e9}]
+            return [expr {exp(log($previous_frequency) + $weight * log($f / $previous_frequency))}]
         }
         set previous_frequency $f
         set previous_db $db
     }
-    reduce::fail [format "|S21| stays within 3 dB of its 100 MHz value up to the last point, %g Hz" \
-        [lindex $frequency end]]
+    return {}
 }
 
-# first fall of 3 dB below the 100 MHz value towards the lowest frequency, in MHz
-proc sp::lower_corner {frequency s21} {
-    set reference [s21_db $frequency $s21 100e6]
-    set target [expr {$reference - 3.0}]
-    set previous_frequency 100e6
-    set previous_db $reference
-    foreach f [lreverse $frequency] db [lreverse [decibels $s21]] {
-        if {$f >= 100e6 * (1 - 1e-9)} {
-            continue
-        }
-        if {$db <= $target} {
-            set weight [expr {($previous_db - $target) / ($previous_db - $db)}]
-            return [expr {exp(log($previous_frequency) + $weight * log($f / $previous_frequency)) / 1e6}]
-        }
-        set previous_frequency $f
-        set previous_db $db
+proc sp::above {f} {
+    expr {$f > 100e6 * (1 + 1e-9)}
+}
+
+proc sp::below {f} {
+    expr {$f < 100e6 * (1 - 1e-9)}
+}
+
+# upper -3 dB point, in GHz
+proc sp::bandwidth {frequency s21} {
+    set f [fall $frequency $s21 up]
+    if {$f eq ""} {
+        reduce::fail [format "|S21| stays within 3 dB of its 100 MHz value up to the last point, %g Hz" \
+            [lindex $frequency end]]
     }
-    reduce::fail [format "the gain stays within 3 dB of its 100 MHz value down to the first point, %g Hz" \
-        [lindex $frequency 0]]
+    expr {$f / 1e9}
+}
+
+# lower -3 dB point, in MHz
+proc sp::lower_corner {frequency s21} {
+    set f [fall $frequency $s21 down]
+    if {$f eq ""} {
+        reduce::fail [format "the gain stays within 3 dB of its 100 MHz value down to the first point, %g Hz" \
+            [lindex $frequency 0]]
+    }
+    expr {$f / 1e6}
 }
 
 # largest |S11| or |S22| from 10 MHz to 1 GHz

@@ -1,6 +1,6 @@
 # ardband-amp
 
-ardband-amp is a differential wideband gain block for the SKY130 process at 1.8 V. It matches a 100 ohm differential line by resistive shunt feedback, gives 16.0 to 16.5 dB from 10 MHz to beyond 1.68 GHz over its sign-off corners, and drops to 6.8 to 7.4 dB with a wider band when `range_lo` is high. A high level on `pd` powers it down to under 0.1 uA at tt, and it wakes within 0.6 us at every corner. It has no inductor and no on-chip coupling capacitor. Every gain is a transconductance times a res_high_po resistor, or a ratio of two, and every transconductance is set by one constant-gm bias built on the same resistor, so the gain holds over the resistor corners and over temperature. The reference manual is `doc/datasheet.rst`.
+ardband-amp is a differential wideband gain block for the SKY130 process at 1.8 V. It matches a 100 ohm differential line by resistive shunt feedback, gives 16.0 to 16.5 dB from 10 MHz to beyond 1.68 GHz over its sign-off corners, and drops to 6.8 to 7.4 dB with a wider band when `range_lo` is high. A high level on `pd` powers it down to under 0.1 uA at tt, and it wakes within 0.6 us at every corner. It has no inductor and no on-chip coupling capacitor. Every gain is a transconductance times a res_high_po resistor, or a ratio of two, and every transconductance is set by one constant-gm bias built on the same resistor, so the gain holds over the resistor corners and over temperature. The reference manual is `doc/datasheet.rst`. The receive chain `ardband_rx` puts a limiting stage with an offset-cancellation loop behind it, as described under Receive chain below.
 
 ```
           +--------------+     +-------------+     +---------------+
@@ -70,9 +70,47 @@ The picture is made by `make picture` from the built GDS (inputs at the left, ou
 
 The inputs rest at about 1.3 V and the outputs at about 0.5 V, so both must be AC-coupled. Powered down, the inputs float on the coupling capacitors near their resting level and the outputs fall towards vss.
 
+## Receive chain
+
+`ardband_rx` puts a limiting stage with an offset-cancellation loop behind the amplifier, on chip. The amplifier's outputs are terminated in 100 ohm and AC-coupled into six resistively loaded gain cells. An output buffer drives the port, and the loop senses the buffer's on-chip outputs through an RC integrator and feeds a correcting current into the first cell's loads. The limiter has a constant-gm bias of its own, built at the cells' L and current density. `pd` powers down the amplifier and the limiter together. The limiter is built as transistors at every corner on its schematics and not yet drawn. The loss-of-signal detector and squelch of the plan are not built yet.
+
+```
+          +-------------+   +-------------+    +------+       +------+   +--------+
+ in_p ----| ardband_amp |---| 100 ohm,    |----| cell |- x6 --| cell |---| buffer |---- rx_p
+ in_n ----|             |---| 1.8 pF and  |----|  1   |       |  6   |---|        |---- rx_n
+          +-------------+   | 400 kohm    |    +--+---+       +------+   +---+----+
+             | range_lo pd  +-------------+       ^  offset loop: RC integrator   |
+             |                                    +---- and feedback pair <-------+
+          limiter_bias: beta multiplier at the cells' L and density, pd clamps ---- vbn
+```
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V, ground |
+| in_p, in_n | input | the amplifier's inputs, 50 ohm a side, AC-coupled off chip |
+| rx_p, rx_n | output | limited differential output, AC-coupled off chip, resting near 1.13 V |
+| range_lo | input | static CMOS level, high selects the amplifier's low-gain range |
+| pd | input | static CMOS level, high powers the amplifier and the limiter down |
+
+The figures below are from `signoff run signoff/ardband_rx.toml`, which signs off with every row met. It simulates the limiter's leaves as schematics with estimated wire loads and the amplifier's leaves as extracted layouts. The rows are the project's own, in `signoff/ardband_rx.limits.toml`, with the amplifier's five corners. The limiter's gain, bandwidth and lower corner are those from its input pins, driven from 50 ohm a side, to the port, loaded as in the amplifier's benches. The eye rows drive the whole chain.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| limiter gain at 100 MHz (dB) | at least 40 | 49.73 | 51.63 | 49.09 | 54.31 | 45.83 |
+| limiter -3 dB bandwidth (GHz) | at least 1.5 (1.75 at tt) | 2.34 | 2.14 | 2.17 | 2.79 | 2.26 |
+| limiter lower -3 dB frequency (MHz) | at most 1 | 0.50 | 0.46 | 0.44 | 0.90 | 0.26 |
+| limited swing at the port, 20 mVpp in (mVpp) | 400 to 800 | 601 | 564 | 440 | 704 | 627 |
+| output offset at the on-chip output, nominal (mV) | at most 5 | 0.31 | 0.40 | 0.30 | 0.25 | 0.40 |
+| largest output offset of 16 samples (mV) | at most 20, at tt | 1.13 | | | | |
+| chain eye opening, high range, 5 mVpp EMF (UI) | at least 0.7 | 0.81 | 0.78 | 0.81 | 0.86 | 0.75 |
+| chain eye opening, low range, 800 mVpp EMF (UI) | at least 0.6 | 0.91 | 0.89 | 0.89 | 0.92 | 0.89 |
+| limiter power (mW) | at most 35, at tt | 31.9 | | | | |
+
+The offset rows read the buffer's output ahead of the port's coupling capacitor, 300 us after a transient from all nodes at zero, where a DC level means something. The planted fault of the receive chain reverses the offset loop's feedback pair, which latches the output to 1.08 to 1.13 V at every corner and fails the nominal offset row. Powered down, the chain draws 0.089 uA at tt and 22 uA at ff_hot, of which the limiter draws 0.008 and 1.7 uA (`lim_dc` bench). From -20 to 105 C at ff, 1.7 V the limiter's gain falls from 54.3 to 45.8 dB, and at ss, 1.7 V it rises from 49.1 to 51.6 dB, so its bias does not yet hold the cells' gain hot at ff as planned. The limiter's corners over mismatch, its drawing and the detector are listed in `signoff/pending`. Sizing, operating point and the failures met are in the design notes' section on the limiting stage.
+
 ## Use
 
-`make` simulates every bench at the typical corner and prints the results for both ranges as a table.
+`make` simulates every bench at the typical corner and prints the results for both ranges as a table. `make receiver` does the same for the receive chain's benches.
 
 `make test` compiles the model (`make model`, OpenVAF, into `build/model/ardband_amp.osdi`), runs the reduction and fit tests (`tclsh tests/all.tcl`), builds the layouts (`make layout`, batch Magic, into `build/layout/`) and runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
