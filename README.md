@@ -72,7 +72,7 @@ The inputs rest at about 1.3 V and the outputs at about 0.5 V, so both must be A
 
 ## Receive chain
 
-`ardband_rx` puts a limiting stage with an offset-cancellation loop behind the amplifier, on chip. The amplifier's outputs are terminated in 100 ohm and AC-coupled into six resistively loaded gain cells. An output buffer drives the port, and the loop senses the buffer's on-chip outputs through an RC integrator and feeds a correcting current into the first cell's loads. The limiter has a constant-gm bias of its own, built at the cells' L and current density. `pd` powers down the amplifier and the limiter together. The limiter is built as transistors at every corner on its schematics and not yet drawn. The loss-of-signal detector and squelch of the plan are not built yet.
+`ardband_rx` puts a limiting stage with an offset-cancellation loop behind the amplifier, on chip. The amplifier's outputs are terminated in 100 ohm and AC-coupled into six resistively loaded gain cells. An output buffer drives the port, and the loop senses the buffer's on-chip outputs through an RC integrator and feeds a correcting current into the first cell's loads. The limiter has a constant-gm bias of its own, built at the cells' L and current density. `pd` powers down the amplifier and the limiter together. The limiter's leaves are transistor-level schematics with estimated wire loads and are not drawn yet. The loss-of-signal detector and squelch of the plan are not built yet.
 
 ```
           +-------------+   +-------------+    +------+       +------+   +--------+
