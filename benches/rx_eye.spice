@@ -13,6 +13,12 @@ xdut vdd 0 in_p in_n out_p out_n range_lo pd ardband_rx
 
 * 5 mVpp differential emf by default, 40 ps edges
 xdata emf1_p emf1_n prbs7_source tdata={tdata} swing={emf}
+
+* forced 20 ps steps over the data
+* ngspice's own steps smear the limited edges. At tt the opening read 0.81 UI
+* with them, 0.89 UI with steps of 40 or 20 ps and 0.91 UI with 10 ps, one phase more.
+vtick tick 0 pulse(0 1 {tdata + 50n} 20p 20p 20p 80p)
+rtick tick 0 1k
 vemf2_p emf2_p 0 0
 vemf2_n emf2_n 0 0
 

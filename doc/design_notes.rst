@@ -538,7 +538,7 @@ buffer output level                 1.13 V
 loop integrator output              1.09 V
 ==================================  ===========
 
-The ``rx_eye`` bench drives the whole chain in the high range with 2.5 Gb/s PRBS7 at 5 mVpp of EMF and opens 0.75 to 0.86 UI at half the swing over the five corners, and ``rx_overload`` at 800 mVpp in the low range 0.89 to 0.92 UI. The eye bench limits the step to 1 us over its 400 us ramp and takes ngspice's own steps over the data.
+The ``rx_eye`` bench drives the whole chain in the high range with 2.5 Gb/s PRBS7 at 5 mVpp of EMF and opens 0.88 to 0.92 UI at half the swing over the five corners, and ``rx_overload`` at 800 mVpp in the low range 0.91 to 0.94 UI. The bench limits the step to 1 us over its 400 us ramp and forces 20 ps steps over the data, for the reason below.
 
 Design failures
 ---------------
@@ -638,3 +638,6 @@ Design failures
 - Loop. A symmetric transconductor with a 1 to 20 current division had an offset sigma of 2.4 mV from its small lvt mirror units, so the filter became an RC integrator whose passives carry no DC. An lvt cascode on the integrator's pair latched at power-up with its inputs 0.3 V apart, so the pair is L = 8 um instead. A node named ``null`` is ground to ngspice and tied the integrator's output down until it was renamed ``nulled``. The integrator's capacitor fed the input through above 2 MHz and raised the gain 1.6 dB near 5 MHz, which the nulling resistor and the low-pass ahead of the feedback pair bring to about 0.9 dB.
 
 **Measure of a differential node.** ngspice's ``meas`` takes no ``v(a,b)``, and the first ``lim_dc`` and ``lim_swing`` runs stopped on it. The benches form the difference with ``let`` first.
+
+**Receive eye on ngspice's own steps.** The first ``rx_eye`` runs took ngspice's own steps over the data, as the amplifier's eye bench does, and read an opening of 0.81 UI at tt. The limiter's edges are much sharper than the amplifier's, and the steps smeared them. With forced steps from a pulse source on a dummy node (``signoff sim`` of scratch copies at tt) the opening read 0.91 UI with 10 ps steps, and 0.89 UI with 20 ps or 40 ps, one phase of 1/64 UI less. The bench now forces 20 ps steps, and a run at tt takes about 4 minutes in place of 40 s.
+

@@ -102,8 +102,8 @@ The figures below are from `signoff run signoff/ardband_rx.toml`, which signs of
 | limited swing at the port, 20 mVpp in (mVpp) | 400 to 800 | 601 | 564 | 440 | 704 | 627 |
 | output offset at the on-chip output, nominal (mV) | at most 5 | 0.31 | 0.40 | 0.30 | 0.25 | 0.40 |
 | largest output offset of 16 samples (mV) | at most 20, at tt | 1.13 | | | | |
-| chain eye opening, high range, 5 mVpp EMF (UI) | at least 0.7 | 0.81 | 0.78 | 0.81 | 0.86 | 0.75 |
-| chain eye opening, low range, 800 mVpp EMF (UI) | at least 0.6 | 0.91 | 0.89 | 0.89 | 0.92 | 0.89 |
+| chain eye opening, high range, 5 mVpp EMF (UI) | at least 0.7 | 0.89 | 0.89 | 0.89 | 0.92 | 0.88 |
+| chain eye opening, low range, 800 mVpp EMF (UI) | at least 0.6 | 0.92 | 0.91 | 0.91 | 0.94 | 0.91 |
 | limiter power (mW) | at most 35, at tt | 31.9 | | | | |
 
 The offset rows read the buffer's output ahead of the port's coupling capacitor, 300 us after a transient from all nodes at zero, where a DC level means something. The planted fault of the receive chain reverses the offset loop's feedback pair, which latches the output to 1.08 to 1.13 V at every corner and fails the nominal offset row. Powered down, the chain draws 0.089 uA at tt and 22 uA at ff_hot, of which the limiter draws 0.008 and 1.7 uA (`lim_dc` bench). From -20 to 105 C at ff, 1.7 V the limiter's gain falls from 54.3 to 45.8 dB, and at ss, 1.7 V it rises from 49.1 to 51.6 dB, so its bias does not yet hold the cells' gain hot at ff as planned. The limiter's corners over mismatch, its drawing and the detector are listed in `signoff/pending`. Sizing, operating point and the failures met are in the design notes' section on the limiting stage.
