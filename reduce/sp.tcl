@@ -82,14 +82,14 @@ proc sp::fall {frequency s21 direction} {
     set previous_db $reference
     set points $frequency
     set levels [decibels $s21]
-    set beyond sp::above
+    set sense 1.0
     if {$direction eq "down"} {
         set points [lreverse $points]
         set levels [lreverse $levels]
-        set beyond sp::below
+        set sense -1.0
     }
     foreach f $points db $levels {
-        if {![{*}$beyond $f]} {
+        if {$sense * ($f - 100e6) <= 100e6 * 1e-9} {
             continue
         }
         if {$db <= $target} {
@@ -100,14 +100,6 @@ proc sp::fall {frequency s21 direction} {
         set previous_db $db
     }
     return {}
-}
-
-proc sp::above {f} {
-    expr {$f > 100e6 * (1 + 1e-9)}
-}
-
-proc sp::below {f} {
-    expr {$f < 100e6 * (1 - 1e-9)}
 }
 
 # upper -3 dB point, in GHz
