@@ -106,7 +106,7 @@ The figures below are from `signoff run signoff/ardband_rx.toml`, which signs of
 | chain eye opening, low range, 800 mVpp EMF (UI) | at least 0.6 | 0.92 | 0.91 | 0.91 | 0.94 | 0.91 |
 | limiter power (mW) | at most 35, at tt | 31.9 | | | | |
 
-The offset rows read the buffer's output ahead of the port's coupling capacitor, 300 us after a transient from all nodes at zero, where a DC level means something. The planted fault of the receive chain reverses the offset loop's feedback pair, which latches the output to 1.08 to 1.13 V at every corner and fails the nominal offset row. Powered down, the chain draws 0.089 uA at tt and 22 uA at ff_hot, of which the limiter draws 0.008 and 1.7 uA (`lim_dc` bench). From -20 to 105 C at ff, 1.7 V the limiter's gain falls from 54.3 to 45.8 dB, and at ss, 1.7 V it rises from 49.1 to 51.6 dB, so its bias does not yet hold the cells' gain hot at ff as planned. The limiter's corners over mismatch, its drawing and the detector are listed in `signoff/pending`. Sizing, operating point and the failures met are in the design notes' section on the limiting stage.
+The offset rows read the buffer's output ahead of the port's coupling capacitor, 300 us after a transient from all nodes at zero, where a DC level means something. The planted fault of the receive chain reverses the offset loop's feedback pair, which latches the output to 1.08 to 1.13 V at every corner and fails the nominal offset row. Powered down, the chain draws 0.089 uA at tt and 22 uA at ff_hot, of which the limiter draws 0.008 and 1.7 uA (`lim_dc` bench). From -20 to 105 C at ff, 1.7 V the limiter's gain falls from 54.3 to 45.8 dB, and at ss, 1.7 V it rises from 49.1 to 51.6 dB (`signoff sim signoff/ardband_rx.toml lim_sp` at ff_hot and ss_hot with `--at temp=-20,27,65,105`), so its bias does not yet hold the cells' gain hot at ff as planned. The limiter's corners over mismatch, its drawing and the detector are listed in `signoff/pending`. Sizing, operating point and the failures met are in the design notes' section on the limiting stage.
 
 ## Use
 
